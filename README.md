@@ -1,0 +1,92 @@
+# WACOR
+
+WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process. It turns a 0.4 to 0.6 V thermoelectric harvester rail (VIN) into a regulated 0.7 V (VOUT) for an always-on retention domain, with no LDO. Five cross-coupled doublers pump charge from VIN to VOUT. Their ten flying capacitors are driven by the ten phases of a five-stage differential ring VCO built from bootstrapped inverters. An OTA supplied from VOUT compares half of VOUT with a 0.35 V reference and sets the frequency and drive strength of the ring through one control voltage (VCTRL). Above that range it opens an over-voltage shunt. An nfet_01v8_lvt power gate, whose gate follows the enable pin, cuts the ring, the OTA and the divider.
+
+```
+ VIN ──┬──────────────────────────────┬──────────────┐
+       │                              │              │
+  ┌────┴──────────────┐  ph0..ph9  ┌──┴───────────┐   │
+  │ ring_vco          ├───────────►│ doubler x 5  ├───┴─► VOUT ──┬── 50 pF + sink (bench)
+  │ 5 bootstrapped    │            │ 10 x MIM     │              │
+  │ differential      │            └──────────────┘     ┌────────┴───┐
+  │ stages, frequency │                                 │ divider 2:1│
+  │ and drive sub-    │◄── VCTRL ──┬── ota ◄── VFB ─────┤ xhigh_po   │
+  │ inverters starved │            │  + shunt, VREF     └────────┬───┘
+  └──┬───────────┬────┘            │                      VSSG_SENSE
+     │ clk_a/b   │ VSSG_RING,      │ VSSG_SENSE                 │
+     ▼           │ VSSG_DRIVE      │                            │
+  EN ──► power_gate (EN-level leg, boosted legs, booster) ──► GND
+```
+
+This is a first cut at schematic level. The whole circuit regulates at the typical corner, and every row of the specification has its bench. Most rows are still missed, and each miss is listed, with its measured figure, in `signoff/pending`.
+
+## Results
+
+The table holds the worst figure of each row over the corners, from the `signoff run signoff/wacor.toml` made for this landing (spec/table.md of that run). Every figure is from the schematic, with estimated wire loads. Nothing is extracted yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output at 0.5 V input, 30 uA, typical corner | at least 0.665, at most 0.735 | 0.68914 | V | tt iload=30u vdd=0.5 | 0.68914 | 0.68914 | met on the schematic |
+| Output at 0.5 V input, 30 uA, every corner | at least 0.665, at most 0.735 | 1.4258e-05 | V | slow_cold iload=30u vdd=0.5 | 1.4258e-05 | 0.68914 | missed on the schematic |
+| Lowest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at least 0.665 | 1.1546e-06 | V | slow_cold iload=30u vdd=0.5 | 1.1546e-06 | 0.73598 | missed on the schematic |
+| Highest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at most 0.735 | 1.008 | V | tt iload=0 vdd=0.6 | 1.3125e-05 | 1.008 | missed on the schematic |
+| Enable to within 5% of final value, 0.4 V input, 30 uA | at most 10 | 19.495 | us | tt iload=30u vdd=0.4 | 17.969 | 19.495 | missed on the schematic |
+| Starts and regulates in every mismatch sample, 0.4 V input, 30 uA, slow cold corner | at least 1 | 0 |  | slow_cold iload=30u vdd=0.4 sample 1 | 0 | 0 | missed on the schematic |
+| Output ripple at 30 uA, 0.4 to 0.6 V input | at most 15 | 325.76 | mV | fast_hot iload=30u vdd=0.5 | 0.0057348 | 325.76 | missed on the schematic |
+| Power efficiency at 0.45 V input, 30 uA | at least 40 | 8.112e-05 | % | tt iload=30u vdd=0.45 | 8.112e-05 | 0.035854 | missed on the schematic |
+| Input current with no load at 0.5 V, typical, 27 C | at most 20 | 127.94 | uA | tt iload=0 vdd=0.5 | 127.94 | 127.94 | missed on the schematic |
+| Input current with enable low, 0.6 V, 70 C, sink off | at most 1 | 1.6535 | uA | fast_hot temp=70 vdd=0.6 | 0.15902 | 1.6535 | missed on the schematic |
+| Recovery into the 0.7 V +-5% window after each edge of a 0 to 30 uA load step with 1 us edges | at most 20 | 22 | us | tt vdd=0.4 | 22 | 22 | missed on the schematic |
+| Model output minus transistor output at 30 uA | at most 10 |  | mV |  |  |  | not measured |
+| Starts and regulates at 0.35 V input, 30 uA | at least 1 | 0 |  | tt iload=30u vdd=0.35 | 0 | 0 | missed on the schematic (stretch) |
+| Power efficiency at 0.45 V input, 30 uA, typical corner | at least 55 | 8.112e-05 | % | tt iload=30u vdd=0.45 | 8.112e-05 | 8.112e-05 | missed on the schematic (stretch) |
+| Back within 5 % of the final value after EN rises again, 0.4 V input, 30 uA, after a brief and a long sleep | at most 10 | 14.946 | us | slow_cold iload=30u tsleep=0.5u vdd=0.4 | 0.066822 | 14.946 | missed on the schematic |
+| Regulates again after a brief and a long sleep, 0.4 V input, 30 uA | at least 1 | 0 |  | tt iload=30u tsleep=0.5u vdd=0.4 | 0 | 0 | missed on the schematic |
+| Highest output during start-up from enable, 0.6 V input, no load | at most 0.77 | 1.0528 | V | tt iload=0 vdd=0.6 | 0.022649 | 1.0528 | missed on the schematic |
+
+## Using it
+
+You need a machine with ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 and the project's sign-off command, `signoff`. `signoff` is a tool this project needs: it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Run the main job, the regulation bench at the typical corner (0.5 V, 27 C, 0 and 30 uA):
+
+```
+make regulation
+```
+
+Run everything that CI runs (the unit tests of the measurement code, then `signoff run` on each configuration in `signoff/`, with the time of each run and the open items):
+
+```
+make test
+```
+
+One block bench runs at one corner with `make ring CORNER=slow_cold` (also `doubler`, `ota`, `power_gate`, `divider`). `make mismatch` runs the 300-sample start-up sweep at slow_cold, which takes hours and was not run for this landing.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `circuits/`. The leaf blocks are listed in `signoff/wacor.toml`; the benches include the levels above them.
+
+| Block | Level | Ports |
+|---|---|---|
+| ring_stage | leaf | vin vctrl vssg_ring vssg_drive in_p in_n out_p out_n drv_p drv_n gnd |
+| ring_vco | parent | vin vctrl vssg_ring vssg_drive ph0 … ph9 clk_a clk_b gnd |
+| doubler | leaf | vin vout pa pb gnd |
+| pump_core | parent | vin vout vctrl vssg_ring vssg_drive clk_a clk_b gnd |
+| ota | leaf | vout vfb vref vctrl vssg_sense vin en gnd |
+| divider | leaf | vout vfb vssg_sense gnd |
+| power_gate | leaf | en vin ph_a ph_b vssg_ring vssg_drive vssg_sense gnd |
+| wacor | top | vin vout en vref gnd |
+
+The ports differ from the plan in four ways. Every block has a gnd port for its substrate and true-ground returns. The ring exports two ring nodes (clk_a, clk_b) for the power-gate booster, because the drive phases are idle until the boost is up. The OTA takes EN and true ground, so that it can hold VCTRL at ground during sleep.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one subcircuit a file |
+| benches/ | plain ngspice decks, and `measure.py`, which turns the waveforms that a deck writes into its figures |
+| signoff/ | `wacor.toml`, the copied locked limits and the pending list |
+| doc/ | `design_review.rst` (the review table) and `failures.rst` (design failures met, with cause and fix) |
+| tests/ | unit tests of `measure.py`; `tests/cases/` holds their input files and the planted ring fault |
+
+Build output goes under `build/` and is never committed.
