@@ -251,10 +251,11 @@ def ring(data):
     period = first[1] - first[0]
     error = 0.0
     for place, name in enumerate(RING_ORDER):
-        edges = crossings(time, column(data, f"v(xp.{name})"), level, after=first[0] - period / 20)
+        expected = first[0] + place * period / PERIODS
+        edges = crossings(time, column(data, f"v(xp.{name})"), level, after=expected - period / 2)
         if not edges:
             raise MeasureError(f"{name} never rises at full speed")
-        error = max(error, abs((edges[0] - first[0]) / period - place / PERIODS))
+        error = max(error, abs(edges[0] - expected) / period)
     figures["phase_error_pct"] = error * 100
     return figures
 

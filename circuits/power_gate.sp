@@ -6,7 +6,7 @@ xenp enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.
 xenn enb en gnd gnd sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ releases the pull-down in 0.3 us at ss
 
 * feed the refill rail while enabled
-xre vin en rail gnd sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 0.7 uA at ss before the boost
+xre rail enb vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full VIN on the rail before the boost, where an nfet would lose a threshold
 xrh vin vboost rail gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full rail once boosted
 
 * Hold the rail at ground in sleep, so that phases still toggling pull no current from vin through a rail driven below ground.

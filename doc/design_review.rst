@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each finding below names the test or run that covers it and what that run showed on the first-cut schematic. Figures name their run: "CI run" is ``signoff run signoff/wacor.toml`` of this landing, and a block bench is ``signoff sim signoff/wacor.toml BENCH --corner CORNER``.
+The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each finding below names the test or run that covers it and what that run showed on the first-cut schematic. Figures name their run: "CI run" is ``signoff run signoff/wacor.toml`` on the landed design, and a block bench is ``signoff sim signoff/wacor.toml BENCH --corner CORNER``.
 
 First review
 ------------
@@ -19,37 +19,37 @@ First review
      - At slow_cold, 0.4 V and cap low, an 8 MHz ring moves about 25 uA into 0.7 V, short of the 30.9 uA needed, so VOUT stalls near 0.6 V.
      - Blocks regulation_low, startup, startup_mismatch
      - Full-speed ring of at least 12 MHz, pump of at least 45 uA at 0.6 V and 37 uA at 0.7 V.
-     - ``doubler`` bench (pump core at full speed, VOUT held at 0.6 and 0.7 V) at slow_cold. At tt, 0.5 V the pump gives 57.8 uA at 0.6 V and 45.7 uA at 0.7 V. At slow_cold the ring does not start, so the row is not met (listed).
+     - ``doubler`` bench (pump core at full speed, VOUT held at 0.6 and 0.7 V) at slow_cold. At tt, 0.5 V the pump gives 54.7 uA at 0.6 V and 43.1 uA at 0.7 V. At slow_cold the ring does not start, so the row is not met (listed).
    * - R2
      - Switch gates taken from the loaded top plates see only VOUT minus VIN while charge flows.
      - Blocks regulation_low, startup
      - Input nfet gates from a small unloaded cross-coupled pair, output pfet gates from the complementary phase.
-     - ``doubler`` bench prints the least input VGS and output VSG during conduction. At tt, 0.5 V the least input VGS is 0.58 V and the least output VSG 0.26 V. Not measured at slow_cold, where the ring does not start.
+     - ``doubler`` bench prints the least input VGS and output VSG during conduction. At tt, 0.5 V the least input VGS is 0.58 V and the least output VSG 0.21 V. Not measured at slow_cold, where the ring does not start.
    * - R3
      - A power gate with its gate at VIN drops tens of millivolts at slow_cold, and the drop enters VOUT one for one.
      - Blocks regulation_low, startup, model_agreement
      - Boosted legs for the drive and the sense ground, an EN-level leg for the ring and booster, and a sense ground that carries no ring or shunt current.
-     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. At 0.4 V the boosted gate stays below 0.11 V at every corner, because the ring does not start (listed). At 0.6 V, tt it reaches 0.79 V after 1 us and 1.0 V after 2 us, and the sense ground stays below 0.1 mV.
+     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. At 0.4 V the boosted gate stays below 0.14 V at every corner, because the ring does not start (listed). At 0.6 V, tt it reaches 0.86 V after 1 us and 1.06 V after 2 us with the sense ground below 0.01 mV, and at fast_hot 0.93 V after 1 us. At slow_cold, 0.6 V it is only 0.22 V after 2 us, and the sense ground rises to 33 mV.
    * - R4
      - The booster keeps the power-gate gate up after EN falls, so the ring runs on in sleep.
      - Risks sleep_current
      - Booster fed through EN-controlled devices, an EN-driven pull-down on the boosted gate.
-     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. Sleep current at 0.6 V, 70 C: 0.51 uA (tt), 0.16 uA (slow_cold), 1.65 uA (fast_hot, listed). gate_off_us is 0.06, 0.13 and 0 us.
+     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. Sleep current at 0.6 V, 70 C: 0.51 uA (tt), 0.22 uA (slow_cold), 1.65 uA (fast_hot, listed). gate_off_us is 0.06, 0.13 and 0 us.
    * - R5
      - At fast_hot, 0.6 V and no load the header cannot starve the ring by the needed ratio of about 100.
      - Blocks regulation_high at fast_hot
      - The shunt is a designed loop element (at least 45 uA at fast_hot with VCTRL at 0.6 V).
-     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 1.008 V at tt, 0.6 V, no load (listed). The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt).
+     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 0.950 V at tt, 0.6 V, 30 uA and 0.849 V at fast_hot, 0.6 V, no load (listed). The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt).
    * - R6
      - A quiescent OTA current of 0.3 uA needs microseconds to move VCTRL, which carries several picofarads.
      - Blocks startup at tt and fast_hot, risks stability
      - Source and sink boost of about 10 uA once the error passes about 40 mV, and a fast shunt path on the source-boost detector.
-     - startup (vout_peak) and stability in the CI run. Not met: the no-load loop oscillates at 0.5 V, and stability never settles inside the window (listed).
+     - startup (vout_peak) and stability in the CI run. Not met: the loop oscillates at 0.6 V (tt) and at 0.5 V (fast_hot), stability never settles inside the window, and the ``ota`` bench at tt shows the source boost not tripping at +50 mV (0.26 uA) while the sink boost trips already at -20 mV (43 uA). Listed.
    * - R7
      - Nothing holds VCTRL low while VOUT is near zero, so the VIN ramp couples VCTRL up and the ring crawls.
      - Risks startup, startup_mismatch
      - A VCTRL pull-down driven by an inverter on VOUT that is supplied from VIN.
-     - ``startup`` bench prints VCTRL when EN crosses half of VIN. VCTRL is 0.028 to 0.034 V when EN crosses half of VIN, at every corner.
+     - ``startup`` bench prints VCTRL when EN crosses half of VIN. VCTRL is 0.028 to 0.048 V when EN crosses half of VIN, at every corner and input.
    * - R8
      - An input offset of 2.5 mV sigma and small divider halves overrun the 35 mV window.
      - Risks startup_mismatch and the regulation rows
@@ -59,27 +59,27 @@ First review
      - A crossed closure gives ten inversions around the ring, which then latches.
      - Blocks every row
      - Straight closure with in-stage cross-coupling.
-     - ``ring`` bench prints the phase error against the expected order; the planted ring fault is caught by function_typical. Phase error 3.4 % of a period at tt and 2.1 % at fast_hot; the ring does not start at slow_cold. With the planted fault the output at tt is 0 V, so function_typical fails and the fault is caught (CI run, faults).
+     - ``ring`` bench prints the phase error against the expected order; the planted ring fault is caught by function_typical. Phase error 4.1 % of a period at tt and 1.9 % at fast_hot; the ring does not start at slow_cold. With the planted fault the output at tt is 0 V, so function_typical fails and the fault is caught (CI run, faults).
    * - R10
      - A native input pair would hold VCTRL above 0.3 V.
      - Minor
      - nfet_01v8_lvt input pair.
-     - ``ota`` bench prints the VCTRL range. At tt the OTA drives VCTRL from 0.35 mV to 0.675 V with VFB 50 mV below and above VREF. The bench's own measures failed at slow_cold and fast_hot, so the range there is not shown.
+     - ``ota`` bench prints the VCTRL range. At tt the OTA drives VCTRL from 0.35 mV to 0.675 V with VFB 50 mV below and above VREF; its gain is 51, short of the 200 in the budget. The bench's own measures failed at slow_cold and fast_hot, so the range there is not shown.
    * - R11
      - A phase swing of 1.7 times VIN with no node below ground needs bootstrap capacitors of several times each load.
      - Minor
      - Bootstrap capacitors of 1.2 pF (frequency) and 3 pF (drive) each, in the area and loss budgets.
-     - ``ring`` bench prints the ring and drive swing ratios. Ring swing 1.39 and drive swing 1.47 times VIN at tt, 1.19 and 1.16 at fast_hot. Not shown at slow_cold, where the ring does not start.
+     - ``ring`` bench prints the ring and drive swing ratios. Ring swing 1.36 and drive swing 1.48 times VIN at tt, 1.19 and 1.14 at fast_hot. Not shown at slow_cold, where the ring does not start.
    * - R12
      - The 55 % stretch efficiency is above the ideal 52 % of a three-charge path.
      - Minor, gates nothing
      - None. The stretch row stays printed.
-     - efficiency_typical in the CI run. The ring does not start at 0.45 V, so the figure is 0.
+     - efficiency_typical in the CI run. efficiency_typical is 28.6 % at tt, 0.45 V.
    * - R13
      - The load-step run is long.
      - Minor
      - The load-step bench holds each load level for 22 us.
-     - ``make test`` prints the time of each signoff run. The whole CI run of signoff took 8.5 minutes on 8 cores.
+     - ``make test`` prints the time of each signoff run. The whole signoff run took 7.6 minutes on 8 cores.
 
 Second review
 -------------
@@ -97,17 +97,17 @@ Second review
      - After a sleep, VCTRL can be left near VOUT, the headers are off, the ring cannot start and so the boosted legs that would pull VCTRL down never come up.
      - Blocks restart
      - VCTRL is held at true ground by an nfet driven from an inverter of EN while EN is low, and the OTA source boost is held off. The start-up pull-down returns to true ground.
-     - Project rows restart_after_sleep and restart_regulates (``restart`` bench, sleeps of 0.5 and 10 us at 0.4 V). The ring does not start at 0.4 V on tt or ss, so the restart rows fail there (listed). At fast_hot the restart takes 0.07 to 0.22 us and VCTRL starts from ground, but the output does not regulate.
+     - Project rows restart_after_sleep and restart_regulates (``restart`` bench, sleeps of 0.5 and 10 us at 0.4 V). The restart rows fail at 0.4 V on every corner (listed), as start-up does. VCTRL is below 1.2 mV at each re-enable, so the hold works.
    * - S2
      - At fast_hot, 0.6 V and no load the pump can raise VOUT far above 0.7 V before VCTRL slews up to open the shunt.
      - Risks the retention domain
      - A second shunt nfet is driven by the source-boost detector, so it opens when VFB is about 40 mV above VREF without waiting for VCTRL.
-     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.053 V at tt and 0.883 V at fast_hot (listed): the fast path does not yet hold the overshoot.
+     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.043 V at tt and 0.856 V at fast_hot (listed): the fast path does not yet hold the overshoot.
    * - S3
      - Full load at VCTRL of at least 0.2 V contradicts the header range at slow_cold.
      - Risks regulation_low at slow_cold
      - The pump budget is taken at VCTRL of 0.05 V.
-     - ``doubler`` bench prints the pump current at VCTRL 0.05 V (iout_07_vc005_ua). At tt, 0.5 V the pump gives 40.8 uA into 0.7 V with VCTRL at 0.05 V. Not measured at slow_cold.
+     - ``doubler`` bench prints the pump current at VCTRL 0.05 V (iout_07_vc005_ua). At tt, 0.5 V the pump gives 41.1 uA into 0.7 V with VCTRL at 0.05 V. Not measured at slow_cold.
    * - S4
      - A signed model error passes any model that reads low.
      - Risks model_agreement

@@ -22,3 +22,45 @@ Wider doubler input switches lowered the output
 -----------------------------------------------
 
 Widening the doubler input nfets from 12 to 30 um cut the pump output from 38 to 31 uA, because their gates load the small unloaded capacitor pair and so lower its boost. The input nfets were kept at 12 um.
+
+Whole loop limit-cycled at the typical corner
+---------------------------------------------
+
+The first OTA had about 4 pF of input-pair gate on VFB, behind the 350 kOhm Thevenin resistance of the divider, and large-error detectors biased at 50 nA that took about 1 us to react. Together they put more than a microsecond of delay inside a loop whose crossover must sit near 300 kHz, and VOUT swung between 0.2 and 0.8 V at 0.5 V, 30 uA (regulation bench, tt). The OTA was redrawn around a 40 um2 input pair (about 0.4 pF on VFB), a 1 uA tail and detectors that copy the mirror current, with 4 pF of compensation beside the header gates. The regulation bench then settled to 0.689 V within 7 us at tt, 0.5 V, 30 uA.
+
+Tail starved by the input pair
+------------------------------
+
+With a 12/2 um input pair the common source sat at 12 mV, so the pair, not the tail, set the OTA current, and the large-error detectors tripped on the wrong side. The pair was widened to 40/1 um, which leaves about 30 mV across the tail at tt.
+
+Booster rail lost a threshold
+-----------------------------
+
+The power-gate booster refilled its top plates from a rail fed by an nfet whose gate sat at EN, so the rail started near VIN minus a threshold, about 0.1 V at 0.4 V in, and the boosted gate never rose above 0.17 V (ring bench, fast_hot, 0.4 V). The rail is now fed by a pfet gated by the inverted enable, which puts the whole of VIN on it.
+
+Ring does not self-start below about 0.45 V (open)
+--------------------------------------------------
+
+Below about 0.45 V in, the ring runs only in its unboosted mode, where every pull-down has a gate at VIN and each transition takes about a microsecond against the 1.2 pF bootstrap capacitors, so the boost that would speed it up never builds (ring bench, tt and fast_hot at 0.4 V; slow_cold). Three changes were tried and recorded:
+
+1. Refill of the bootstrap top plates through a pfet gated by the stage's own output instead of the complementary input, so the boost no longer leaks back while that input is unboosted. The ring then starts at 0.45 V, tt (6.7 MHz, start in 2 us), but not at 0.4 V. This change is kept.
+2. Booster rail fed by a pfet (above). At fast_hot, 0.4 V the boosted gate then climbs, but only to 0.3 V after 5 us, because the unboosted ring clocks the booster slowly. This change is kept.
+3. Pfet assists on every ring-node and bottom-plate pull-down, gated by the complementary input, to move the unboosted transitions at pfet speed. The ring at tt, 0.4 V still made only seven edges in 10 us, because both the pull-ups and the assists then work near mid-rail. This change was removed.
+
+The start-up, mismatch, restart and 0.4 V regulation rows stay open on this.
+
+Ring latched after a start-up overshoot (open)
+----------------------------------------------
+
+At tt, 0.5 V and no load, VOUT overshoots to 0.78 V during start-up, the source boost lifts VCTRL to 0.64 V and the ring stops. When VCTRL falls back to ground about 10 us later, the ring stays in a static state: the weak start-skew leg on one node of stage 0 holds that node at mid-rail against a top plate that its pfet refill, gated by that same mid-rail output, no longer refills. VOUT then decays to 0.32 V (regulation bench, tt, 0.5 V, no load). Three replacements for the skew leg were tried on the regulation bench at tt:
+
+1. An 8 fF capacitor on the same node. The ring then started in a mode in which the doublers do not pump, and VOUT stayed at 0.04 V with 30 uA.
+2. A second cross-coupling nfet on that node, gated by its twin. Same result as 1.
+3. The skew leg made four times weaker (L = 4 um). Same result as 1.
+
+A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was, and the row stays open. Note that the no-load input current row reads 0.74 uA in this state, which is met only because the ring has stopped.
+
+Sleep current through the clamped OTA detectors (open)
+------------------------------------------------------
+
+At fast_hot, 0.6 V and 70 C the sleep current is 1.65 uA. In sleep the OTA bias still runs from VOUT, and the detector nodes, which are clamped to true ground, give the sense ground a path to gnd through the detector sinks, so the divider and the OTA draw about 0.4 uA from VOUT, which the doublers feed from VIN by leakage. Cutting the bias resistor with a regular-threshold pfet gated by the inverted enable lowered the OTA bias in normal operation, the loop at tt, 0.5 V, 30 uA oscillated (VOUT 0.13 to 0.73 V) and the sleep current rose to 3.6 uA, so the change was removed.
