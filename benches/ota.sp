@@ -76,8 +76,8 @@ let gain_wide = (v(vout)[0] - 0.2) / (vfb_d - vfb_c)
 let gain_low = 0.1 / (vfb_c2 - vfb_c)
 let gain_high = 0.1 / (vfb_d - vfb_d2)
 print gain_wide gain_low gain_high
-let flo = vfb_mid - 2m
-let fhi = vfb_mid + 2m
+let flo = vfb_mid - 5m
+let fhi = vfb_mid + 5m
 set s_flo = "$&flo"
 set s_fhi = "$&fhi"
 

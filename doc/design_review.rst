@@ -34,7 +34,7 @@ First review
      - The booster keeps the power-gate gate up after EN falls, so the ring runs on in sleep.
      - Risks sleep_current
      - Booster fed through EN-controlled devices, an EN-driven pull-down on the boosted gate.
-     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. Sleep current at 0.6 V, 70 C: 0.51 uA (tt), 0.22 uA (slow_cold), 1.65 uA (fast_hot, listed). gate_off_us is 0.06, 0.13 and 0 us.
+     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. Sleep current at 0.6 V, 70 C: 0.51 uA (tt), 0.22 uA (slow_cold), 1.65 uA (fast_hot, listed). gate_off_us is 0.06, 0.13 and 0 us. The ``ota`` bench alone leaks 0.48 uA (tt) and 1.86 uA (fast_hot) in sleep, which is most of the fast_hot figure.
    * - R5
      - At fast_hot, 0.6 V and no load the header cannot starve the ring by the needed ratio of about 100.
      - Blocks regulation_high at fast_hot
@@ -44,7 +44,7 @@ First review
      - A quiescent OTA current of 0.3 uA needs microseconds to move VCTRL, which carries several picofarads.
      - Blocks startup at tt and fast_hot, risks stability
      - Source and sink boost of about 10 uA once the error passes about 40 mV, and a fast shunt path on the source-boost detector.
-     - startup (vout_peak) and stability in the CI run. Not met: the loop oscillates at 0.6 V (tt) and at 0.5 V (fast_hot), stability never settles inside the window, and the ``ota`` bench at tt shows the source boost not tripping at +50 mV (0.26 uA) while the sink boost trips already at -20 mV (43 uA). Listed.
+     - startup (vout_peak) and stability in the CI run. Not met: the loop oscillates at 0.6 V (tt) and at 0.5 V (fast_hot), and stability never settles inside the window (listed). The ``ota`` bench shows the sink boost at 43 uA (tt) and 91 uA (fast_hot) with VFB 50 mV low, but the source boost does not trip with VFB 50 mV high (0.26 uA at tt, 0.46 uA at fast_hot). VCTRL slews at 6.3 V/us up and 7.5 V/us down at tt. At slow_cold the bench's slew measures found no crossing, so slew is not shown there.
    * - R7
      - Nothing holds VCTRL low while VOUT is near zero, so the VIN ramp couples VCTRL up and the ring crawls.
      - Risks startup, startup_mismatch
@@ -64,7 +64,7 @@ First review
      - A native input pair would hold VCTRL above 0.3 V.
      - Minor
      - nfet_01v8_lvt input pair.
-     - ``ota`` bench prints the VCTRL range. At tt the OTA drives VCTRL from 0.35 mV to 0.675 V with VFB 50 mV below and above VREF; its gain is 51, short of the 200 in the budget. The bench's own measures failed at slow_cold and fast_hot, so the range there is not shown.
+     - ``ota`` bench prints the VCTRL range. VCTRL spans 0.35 mV to 0.675 V at tt, 0.12 mV to 0.684 V at slow_cold and 0.098 to 0.661 V at fast_hot, with VFB 50 mV below and above VREF. The low end at fast_hot misses the 0.05 V of the plan. The gain is 51 at tt, 425 at slow_cold and 11 at fast_hot, short of 200 at tt and fast_hot, and the VFB that puts VCTRL at 0.35 V lies 0.8 mV (tt), 18.9 mV (slow_cold) and -34.8 mV (fast_hot) from VREF (``ota`` bench).
    * - R11
      - A phase swing of 1.7 times VIN with no node below ground needs bootstrap capacitors of several times each load.
      - Minor

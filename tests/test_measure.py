@@ -257,7 +257,7 @@ def test_restart_needs_a_second_enable(tmp_path):
         measure.restart(measure.read(startup_data(tmp_path)))
 
 
-def ring_data(tmp_path, swap=False):
+def ring_data(tmp_path, swap=False, late=None):
     time = grid(9e-6, 1e-9)
     period = 100e-9
     segment = [0.0 if moment < 3e-6 else 1.0 if moment < 6e-6 else 2.0 for moment in time]
@@ -268,7 +268,7 @@ def ring_data(tmp_path, swap=False):
     columns = {"time": time, "v(harv)": [0.5] * len(time), "v(en)": enable, "v(pseg)": segment}
     columns["v(clk_a)"] = [0.8 if ((moment - 0.2e-6) / period) % 1 < 0.5 and moment > 0.2e-6 else 0.0 for moment in time]
     for place, name in enumerate(order):
-        delay = place * period / 10
+        delay = place * period / 10 + (late[1] if late and late[0] == name else 0.0)
         columns[f"v(xp.{name})"] = [0.7 if ((moment - delay) / period) % 1 < 0.5 else 0.0 for moment in time]
     return write(tmp_path / "ring.dat", columns)
 
@@ -316,3 +316,9 @@ def test_doubler_known_answer(tmp_path):
     assert figures["iout_07_vc005_ua"] == pytest.approx(20.0)
     assert figures["vgs_input_min"] == pytest.approx(0.62)
     assert figures["vsg_output_min"] == pytest.approx(0.75)
+
+
+def test_ring_late_last_phase_is_taken_modulo_the_period(tmp_path):
+    print("ring: ph9 7 ns late rises 3 ns before ph0 and still reads as a 7 % error")
+    figures = measure.ring(measure.read(ring_data(tmp_path, late=("ph9", 7e-9))))
+    assert figures["phase_error_pct"] == pytest.approx(7.0, abs=1.5)
