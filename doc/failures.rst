@@ -63,4 +63,4 @@ A latch completed with weak cross-coupled pfets regulated at 30 uA but latched i
 Sleep current through the clamped OTA detectors (open)
 ------------------------------------------------------
 
-At fast_hot, 0.6 V and 70 C the sleep current is 1.65 uA, and the OTA block bench alone leaks 1.86 uA in sleep at fast_hot. In sleep the OTA bias still runs from VOUT, and the detector nodes, which are clamped to true ground, give the sense ground a path to gnd through the detector sinks, so the divider and the OTA draw about 0.4 uA from VOUT, which the doublers feed from VIN by leakage. Cutting the bias resistor with a regular-threshold pfet gated by the inverted enable lowered the OTA bias in normal operation, the loop at tt, 0.5 V, 30 uA oscillated (VOUT 0.13 to 0.73 V) and the sleep current rose to 3.6 uA, so the change was removed.
+At fast_hot, 0.6 V and 70 C the sleep current is 1.65 uA, and the OTA block bench alone leaks 1.86 uA in sleep at fast_hot. In sleep the OTA bias still runs from VOUT, and the detector nodes, which are clamped to true ground, give the sense ground a path to gnd through the detector sinks, so the divider and the OTA draw about 0.4 uA from VOUT, which the doublers feed from VIN by leakage. Cutting the bias resistor with a regular-threshold pfet gated by the inverted enable lowered the OTA bias in normal operation, the loop at tt, 0.5 V, 30 uA oscillated (VOUT 0.13 to 0.73 V) and the sleep current rose to 3.6 uA, so the change was removed. A second try used a wider regular-threshold pfet for the cut, grounded the bias in sleep and cut the source boost with another regular pfet gated by the inverted enable. The tt, 0.5 V, 30 uA point still regulated (0.689 V), but the fast_hot sleep current rose to 1.95 uA because the detector nodes then float and turn on the sink boost, and the tt no-load loop oscillated between 0.63 and 0.88 V. That change was removed too.
