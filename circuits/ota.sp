@@ -14,25 +14,25 @@ xp2 vctrl mir vout vout sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40
 
 * large-error detectors, copies of the mirror current against fixed sinks
 xpu up mir vout vout sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the mirror current
-xnu up nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trips near +40 mV of error
+xnu up nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sized to trip near +40 mV of error
 xpw down mir vout vout sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the mirror current
-xnw down nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near -40 mV of error
+xnw down nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized to trip near -40 mV of error
 
 * source boost, held off during start-up and sleep
 xpi upb up vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter
 xni upb up vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter
-xpb vctrl upb vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at slow_cold, 60 uA at fast_hot
+xpb vctrl upb vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized for 10 uA at slow_cold
 xnus up start gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector is not valid while VOUT is low
 xnue up enb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no pull-up in sleep
 
 * sink boost
 xpj downb down vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter
 xnj downb down vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter
-xnk vctrl downb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at slow_cold
+xnk vctrl downb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized for 10 uA at slow_cold
 
 * over-voltage shunt, on VCTRL and on the source-boost detector
-xsh vout vctrl gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 45 uA at fast_hot with VCTRL at 0.6 V
-xsf vout up gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ opens near VOUT 0.78 V without waiting for VCTRL
+xsh vout vctrl gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sized for 45 uA at fast_hot with VCTRL at 0.6 V
+xsf vout up gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ opens with the source-boost detector, without waiting for VCTRL
 
 * compensation
 xcc vctrl gnd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF beside about 2.4 pF of header gates
