@@ -22,7 +22,7 @@ This is a first cut at schematic level. The whole circuit regulates at the typic
 
 ## Results
 
-The table holds the worst figure of each row over the corners, from the `signoff run signoff/wacor.toml` made for this landing (spec/table.md of that run). Every figure is from the schematic, with estimated wire loads. Nothing is extracted yet.
+The table holds the worst figure of each row over the corners, copied from spec/table.md of the `signoff run signoff/wacor.toml` made on the landed circuits. Every figure is from the schematic, with estimated wire loads. Nothing is extracted yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. The leaf blocks 
 | power_gate | leaf | en vin ph_a ph_b vssg_ring vssg_drive vssg_sense gnd |
 | wacor | top | vin vout en vref gnd |
 
-The ports differ from the plan in four ways. Every block has a gnd port for its substrate and true-ground returns. The ring exports two ring nodes (clk_a, clk_b) for the power-gate booster, because the drive phases are idle until the boost is up. The OTA takes EN and true ground, so that it can hold VCTRL at ground during sleep.
+The ports differ from the plan in three ways. Every block has a gnd port for its substrate and true-ground returns. The ring exports two ring nodes (clk_a, clk_b) for the power-gate booster, because the drive phases are idle until the boost is up. The OTA takes EN and true ground, so that it can hold VCTRL at ground during sleep.
 
 ## Repository
 
