@@ -16,7 +16,7 @@ xp2 vctrl mir vout vout sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40
 xpu up mir vout vout sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the mirror current
 xnu up nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sized to trip near +40 mV of error
 xpw down mir vout vout sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the mirror current
-xnw down nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized to trip near -40 mV of error
+xnw down nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias, so the sink boost waits for a clear error
 
 * source boost, held off during start-up and sleep
 xpi upb up vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter

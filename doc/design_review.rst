@@ -29,22 +29,22 @@ First review
      - A power gate with its gate at VIN drops tens of millivolts at slow_cold, and the drop enters VOUT one for one.
      - Blocks regulation_low, startup, model_agreement
      - Boosted legs for the drive and the sense ground, an EN-level leg for the ring and booster, and a sense ground that carries no ring or shunt current.
-     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. At 0.4 V the boosted gate stays below 0.14 V at every corner, because the ring does not start (listed). At 0.6 V, tt it reaches 0.86 V after 1 us and 1.06 V after 2 us with the sense ground below 0.01 mV, and at fast_hot 0.93 V after 1 us. At slow_cold, 0.6 V it is only 0.22 V after 2 us, and the sense ground rises to 33 mV.
+     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. At 0.4 V the boosted gate stays below 0.14 V at every corner, because the ring does not start (listed). At 0.6 V, tt it reaches 0.86 V after 1 us and 1.07 V after 2 us with the sense ground below 0.02 mV, and at fast_hot 0.93 V after 1 us. At slow_cold, 0.6 V it is only 0.22 V after 2 us, and the sense ground rises to 33 mV.
    * - R4
      - The booster keeps the power-gate gate up after EN falls, so the ring runs on in sleep.
      - Risks sleep_current
      - Booster fed through EN-controlled devices, an EN-driven pull-down on the boosted gate.
-     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. Sleep current at 0.6 V, 70 C: 0.51 uA (tt), 0.22 uA (slow_cold), 1.65 uA (fast_hot, listed). gate_off_us is 0.06, 0.13 and 0 us. The ``ota`` bench alone leaks 0.48 uA (tt) and 1.86 uA (fast_hot) in sleep, which is most of the fast_hot figure.
+     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. Sleep current at 0.6 V, 70 C: 0.67 uA (tt), 0.17 uA (slow_cold), 1.65 uA (fast_hot, listed). gate_off_us is 0.01, 0.29 and 0.05 us. The ``ota`` bench alone leaks 0.48 uA (tt) and 1.86 uA (fast_hot) in sleep, which is most of the fast_hot figure.
    * - R5
      - At fast_hot, 0.6 V and no load the header cannot starve the ring by the needed ratio of about 100.
      - Blocks regulation_high at fast_hot
      - The shunt is a designed loop element (at least 45 uA at fast_hot with VCTRL at 0.6 V).
-     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 0.950 V at tt, 0.6 V, 30 uA and 0.849 V at fast_hot, 0.6 V, no load (listed). The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt).
+     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 0.933 V at tt, 0.6 V, 30 uA, where the loop oscillates (listed). At fast_hot, 0.6 V and no load the output stays at 0.662 V at most. The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt).
    * - R6
      - A quiescent OTA current of 0.3 uA needs microseconds to move VCTRL, which carries several picofarads.
      - Blocks startup at tt and fast_hot, risks stability
      - Source and sink boost of about 10 uA once the error passes about 40 mV, and a fast shunt path on the source-boost detector.
-     - startup (vout_peak) and stability in the CI run. Not met: the loop oscillates at 0.6 V (tt) and at 0.5 V (fast_hot), and stability never settles inside the window (listed). The ``ota`` bench shows the sink boost at 43 uA (tt) and 91 uA (fast_hot) with VFB 50 mV low, but the source boost does not trip with VFB 50 mV high (0.26 uA at tt, 0.46 uA at fast_hot). VCTRL slews at 6.3 V/us up and 7.5 V/us down at tt. At slow_cold the bench's slew measures found no crossing, so slew is not shown there.
+     - startup (vout_peak) and stability in the CI run. Not met (listed): the loop oscillates at 0.6 V at tt, and stability never settles inside the window. With VFB 50 mV low the sink boost gives 2.3 uA at tt, 15.4 uA at slow_cold and none at fast_hot, and with VFB 50 mV high the source boost does not trip at any corner (0.17 to 0.46 uA), so the 10 uA of the plan is met only for sinking at slow_cold (``ota`` bench). The bench's slew measures found no crossing at any corner, so slew is not shown.
    * - R7
      - Nothing holds VCTRL low while VOUT is near zero, so the VIN ramp couples VCTRL up and the ring crawls.
      - Risks startup, startup_mismatch
@@ -64,7 +64,7 @@ First review
      - A native input pair would hold VCTRL above 0.3 V.
      - Minor
      - nfet_01v8_lvt input pair.
-     - ``ota`` bench prints the VCTRL range. VCTRL spans 0.35 mV to 0.675 V at tt, 0.12 mV to 0.684 V at slow_cold and 0.098 to 0.661 V at fast_hot, with VFB 50 mV below and above VREF. The low end at fast_hot misses the 0.05 V of the plan. The gain is 51 at tt, 425 at slow_cold and 11 at fast_hot, short of 200 at tt and fast_hot, and the VFB that puts VCTRL at 0.35 V lies 0.8 mV (tt), 18.9 mV (slow_cold) and -34.8 mV (fast_hot) from VREF (``ota`` bench).
+     - ``ota`` bench prints the VCTRL range. VCTRL spans 20 mV to 0.675 V at tt, 0.12 mV to 0.684 V at slow_cold and 0.189 to 0.661 V at fast_hot, with VFB 50 mV below and above VREF. The low end at fast_hot misses the 0.05 V of the plan. The gain is 51 at tt, 54 at slow_cold and 11 at fast_hot, short of 200, and the VFB that puts VCTRL at 0.35 V lies 0.8 mV (tt), 3.1 mV (slow_cold) and -34.8 mV (fast_hot) from VREF (``ota`` bench).
    * - R11
      - A phase swing of 1.7 times VIN with no node below ground needs bootstrap capacitors of several times each load.
      - Minor
@@ -79,7 +79,7 @@ First review
      - The load-step run is long.
      - Minor
      - The load-step bench holds each load level for 22 us.
-     - ``make test`` prints the time of each signoff run. The whole signoff run took 7.6 minutes on 8 cores.
+     - ``make test`` prints the time of each signoff run. The whole signoff run took 7.6 to 8 minutes on 8 cores.
 
 Second review
 -------------
@@ -102,7 +102,7 @@ Second review
      - At fast_hot, 0.6 V and no load the pump can raise VOUT far above 0.7 V before VCTRL slews up to open the shunt.
      - Risks the retention domain
      - A second shunt nfet is driven by the source-boost detector, so it opens when VFB is about 40 mV above VREF without waiting for VCTRL.
-     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.043 V at tt and 0.856 V at fast_hot (listed): the fast path does not yet hold the overshoot.
+     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.044 V at tt and 0.857 V at fast_hot (listed): the fast path does not yet hold the overshoot.
    * - S3
      - Full load at VCTRL of at least 0.2 V contradicts the header range at slow_cold.
      - Risks regulation_low at slow_cold

@@ -58,9 +58,14 @@ At tt, 0.5 V and no load, VOUT overshoots to 0.78 V during start-up, the source 
 2. A second cross-coupling nfet on that node, gated by its twin. Same result as 1.
 3. The skew leg made four times weaker (L = 4 um). Same result as 1.
 
-A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was, and the row stays open. Note that the no-load input current row reads 0.74 uA in this state, which is met only because the ring has stopped.
+A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was, and the row stays open. Note that the no-load input current row reads 1.02 uA in this state, which is met only because the ring has stopped.
 
 Sleep current through the clamped OTA detectors (open)
 ------------------------------------------------------
 
 At fast_hot, 0.6 V and 70 C the sleep current is 1.65 uA, and the OTA block bench alone leaks 1.86 uA in sleep at fast_hot. In sleep the OTA bias still runs from VOUT, and the detector nodes, which are clamped to true ground, give the sense ground a path to gnd through the detector sinks, so the divider and the OTA draw about 0.4 uA from VOUT, which the doublers feed from VIN by leakage. Cutting the bias resistor with a regular-threshold pfet gated by the inverted enable lowered the OTA bias in normal operation, the loop at tt, 0.5 V, 30 uA oscillated (VOUT 0.13 to 0.73 V) and the sleep current rose to 3.6 uA, so the change was removed. A second try used a wider regular-threshold pfet for the cut, grounded the bias in sleep and cut the source boost with another regular pfet gated by the inverted enable. The tt, 0.5 V, 30 uA point still regulated (0.689 V), but the fast_hot sleep current rose to 1.95 uA because the detector nodes then float and turn on the sink boost, and the tt no-load loop oscillated between 0.63 and 0.88 V. That change was removed too.
+
+Sink boost tripped near balance
+-------------------------------
+
+The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillates. Both detectors must be referred to the actual tail current, which is open.
