@@ -74,7 +74,7 @@ First review
      - The 55 % stretch efficiency is above the ideal 52 % of a three-charge path.
      - Minor, gates nothing
      - None. The stretch row stays printed.
-     - efficiency_typical in the CI run. efficiency_typical is 28.6 % at tt, 0.45 V.
+     - efficiency_typical in the CI run. efficiency_typical is 28.5 % at tt, 0.45 V.
    * - R13
      - The load-step run is long.
      - Minor
