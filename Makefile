@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: check
 
-# Run the unit tests of the project's own measurement code
+# Run the unit tests of the project's own measurement code, installing pytest where it is missing
 check:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 	$(PYTHON) -m pytest -q tests
 
 # Run everything that CI runs
