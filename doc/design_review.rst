@@ -64,7 +64,7 @@ First review
      - A native input pair would hold VCTRL above 0.3 V.
      - Minor
      - nfet_01v8_lvt input pair.
-     - ``ota`` bench prints the VCTRL range. VCTRL spans 20 mV to 0.675 V at tt, 0.12 mV to 0.684 V at slow_cold and 0.189 to 0.661 V at fast_hot, with VFB 50 mV below and above VREF. The low end at fast_hot misses the 0.05 V of the plan. The gain is 51 at tt, 54 at slow_cold and 11 at fast_hot, short of 200, and the VFB that puts VCTRL at 0.35 V lies 0.8 mV (tt), 3.1 mV (slow_cold) and -34.8 mV (fast_hot) from VREF (``ota`` bench).
+     - ``ota`` bench prints the VCTRL range. VCTRL spans 20 mV to 0.675 V at tt, 0.12 mV to 0.684 V at slow_cold and 0.189 to 0.661 V at fast_hot, with VFB 50 mV below and above VREF. The low end at fast_hot misses the 0.05 V of the plan. The gain is 51 at tt, 54 at slow_cold and 11 at fast_hot, short of 200, and the VFB that puts VCTRL at 0.35 V lies 0.8 mV (tt), 3.1 mV (slow_cold) and -34.8 mV (fast_hot) from VREF. At every corner the bench's slew measures found no crossing, which voids the run in signoff, so these DC figures are read from the run logs (``ota`` bench).
    * - R11
      - A phase swing of 1.7 times VIN with no node below ground needs bootstrap capacitors of several times each load.
      - Minor
@@ -79,7 +79,7 @@ First review
      - The load-step run is long.
      - Minor
      - The load-step bench holds each load level for 22 us.
-     - ``make test`` prints the time of each signoff run. The whole signoff run took 7.6 to 8 minutes on 8 cores.
+     - ``make test`` prints the time of each signoff run. The whole signoff run took 7.6 to 9.4 minutes on 8 cores (9.4 in the last clean-clone run of .ci/run).
 
 Second review
 -------------
