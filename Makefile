@@ -1,22 +1,34 @@
 # WACOR build and test
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all check test signoff regulation ring doubler ota power_gate divider mismatch clean
+.PHONY: all check layout layout-png test signoff regulation ring doubler ota power_gate divider pump mismatch crossed clean
 
-all: check
+all: check layout
 
 # Run the unit tests of the project's own measurement code, installing pytest where it is missing
 check:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 	$(PYTHON) -m pytest -q tests
 
+# Draw the pump core
+layout: build/gds/pump_core.gds
+
+build/gds/pump_core.gds: layout/pump_core.py circuits/pump_core.sp circuits/ring_vco.sp circuits/ring_stage.sp circuits/doubler.sp
+	$(KLAYOUT_PYTHON) layout/pump_core.py $@
+
+# Render the committed picture of the layout
+layout-png: build/gds/pump_core.gds
+	$(KLAYOUT_PYTHON) layout/pump_core_png.py $< doc/pump_core.png $(LAYER_PROPERTIES)
+
 # Run everything that CI runs
-test: check signoff
+test: check layout signoff
 
 # Run each configuration whole, printing its time and the open items
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  start=$$(date +%s); \
@@ -27,7 +39,7 @@ signoff:
 	exit $$status
 
 # Run the main job, the regulation bench at the typical corner
-regulation:
+regulation: layout
 	signoff sim signoff/wacor.toml regulation --corner tt --at vdd=0.5
 
 # Run one block bench at one corner (CORNER=tt, slow_cold or fast_hot)
@@ -35,9 +47,20 @@ CORNER ?= tt
 ring doubler ota power_gate divider:
 	signoff sim signoff/wacor.toml $@ --corner $(CORNER)
 
+# Run the pump core alone at one corner, extracted
+pump: layout
+	signoff sim signoff/pump_core.toml pump --corner $(CORNER)
+
 # Run the long mismatch sweep of start-up at slow_cold (300 samples, hours on 8 cores)
-mismatch:
-	signoff sim signoff/wacor.toml startup --corner slow_cold --at vdd=0.4 --samples 300
+mismatch: layout
+	signoff sim signoff/wacor.toml startup --corner slow_cold --at vdd=0.4,iload=30u --samples 300
+
+# Run each block's shortest bench once at the crossed corners
+CROSSED := slow_cold_high fast_hot_low fast_hot_04 slow_cold_06 slow_hot fast_cold
+crossed:
+	@status=0; for corner in $(CROSSED); do for bench in ring doubler ota divider power_gate; do \
+	  signoff sim signoff/crossed/wacor_crossed.toml $$bench --corner $$corner || { echo "failed: $$bench at $$corner"; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
