@@ -23,11 +23,11 @@ xmb nbb vfb tail gnd sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58
 
 * loads with partial positive feedback
 * Each side is a diode of two units and a cross-coupled unit gated by the other side,
-* which gives the mirrors 2.5 times the differential gain without hysteresis.
+* which gives the mirrors 3.3 times the differential gain without hysteresis.
 xda na na vout vout sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.3 as=9.3 pd=64.58 ps=64.58 $ 0.52 V at slow_cold for 105 nA, leaves 0.14 V on the pair
-xxa na nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=19.2 l=6 ad=5.6 as=5.6 pd=38.98 ps=38.98 $ 0.6 of xda
+xxa na nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=22.4 l=6 ad=6.5 as=6.5 pd=45.38 ps=45.38 $ 0.7 of xda
 xdb nbb nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.3 as=9.3 pd=64.58 ps=64.58 $ matches xda
-xxb nbb na vout vout sky130_fd_pr__pfet_01v8_lvt w=19.2 l=6 ad=5.6 as=5.6 pd=38.98 ps=38.98 $ matches xxa
+xxb nbb na vout vout sky130_fd_pr__pfet_01v8_lvt w=22.4 l=6 ad=6.5 as=6.5 pd=45.38 ps=45.38 $ matches xxa
 
 * output branches, both sides copied at about 6 nA
 * Every pfet that touches VCTRL sits in one well (vop) behind xpk, so none conducts
