@@ -16,9 +16,9 @@ rfb vfb_src vfb 10k
 * enable and boosted rail
 * vboost follows EN to VIN, as the booster's rail does before the ring runs, and
 * reaches 2 VIN 1 us after EN.
-ven en_src 0 dc {vdd} pwl(0 0 3u 0 3.1u {vdd} 29u {vdd} 29.1u 0)
+ven en_src 0 dc {vdd} pwl(0 0 3u 0 3.1u {vdd} 31u {vdd} 31.1u 0)
 ren en_src en 1k
-vvb vb_src 0 dc {2*vdd} pwl(0 0 3u 0 3.1u {vdd} 4u {vdd} 4.2u {2*vdd} 29u {2*vdd} 29.1u 0)
+vvb vb_src 0 dc {2*vdd} pwl(0 0 3u 0 3.1u {vdd} 4u {vdd} 4.2u {2*vdd} 31u {2*vdd} 31.1u 0)
 rvb vb_src vboost 10k
 
 * sense leg of the power gate
@@ -70,24 +70,12 @@ meas ac y_low find ycomp at=100
 meas ac y_high find ycomp at=1e6
 let c_comp_pf = 1e12 * y_low / (2 * 3.14159265 * 100)
 let r_zero_kohm = 1e-3 / y_high
-let f_zero_khz = 1e9 / (2 * 3.14159265 * r_zero_kohm * c_comp_pf)
+let f_zero_khz = 1e6 / (2 * 3.14159265 * r_zero_kohm * c_comp_pf)
 print c_comp_pf r_zero_kohm f_zero_khz
 
-* sweep the error for the output range
-let lo = $s_vr - 0.06
-let hi = $s_vr + 0.06
-let at_lo = $s_vr - 0.05
-let at_hi = $s_vr + 0.05
-set s_lo = "$&lo"
-set s_hi = "$&hi"
-set s_atlo = "$&at_lo"
-set s_athi = "$&at_hi"
-dc vvfb $s_lo $s_hi 0.5m
-meas dc vctrl_max find v(vctrl) at=$s_atlo
-meas dc vctrl_min find v(vctrl) at=$s_athi
-meas dc vfb_mid when v(vctrl)=0.35
-let flo = vfb_mid - 8m
-let fhi = vfb_mid + 8m
+* center the fine sweep on the reference
+let flo = $s_vr - 8m
+let fhi = $s_vr + 8m
 set s_flo = "$&flo"
 set s_fhi = "$&fhi"
 
@@ -153,11 +141,13 @@ alter rforce 1e12
 
 * write the transient stimulus around the balance point
 * VIN ramps with EN low, EN rises at 3 us with VOUT held at ground, VOUT comes up at
-* 10 us, then the error steps by 100 mV each way, and EN falls at 29 us.
+* 10 us, then the error steps by 100 mV and 50 mV each way, and EN falls at 31 us.
 let up100 = $s_vr - 0.1
 let dn100 = $s_vr + 0.1
-alter @vvfb[pwl] = [ 0 0 10u 0 12u $s_bal 13u $s_bal 13.05u $&dn100 17u $&dn100 17.05u $&up100 21u $&up100 21.05u $&dn100 25u $&dn100 25.05u $s_bal ]
-tran 5n 40u
+let up50 = $s_vr - 0.05
+let dn50 = $s_vr + 0.05
+alter @vvfb[pwl] = [ 0 0 10u 0 12u $s_bal 13u $s_bal 13.05u $&dn100 17u $&dn100 17.05u $&up100 21u $&up100 21.05u $&dn100 25u $&dn100 25.05u $&up50 27u $&up50 27.05u $&dn50 29u $&dn50 29.05u $s_bal ]
+tran 5n 42u
 
 * check the hold while VIN ramps
 meas tran vctrl_vin_ramp max v(vctrl) from=0 to=3u
@@ -181,18 +171,22 @@ meas tran t_dn02 when v(vctrl)=0.2 fall=1 td=21u
 let slew_up = 0.3 / (t_up05 - t_up02) / 1e6
 let slew_down = 0.3 / (t_dn02 - t_dn05) / 1e6
 
+* read the output range at 50 mV of error
+meas tran vctrl_max find v(vctrl) at=26.9u
+meas tran vctrl_min find v(vctrl) at=28.9u
+
 * check that the boost lets go, then measure sleep
-meas tran sg_after min v(xota.sg) from=27u to=29u
-meas tran dnb_after max v(xota.dnb) from=27u to=29u
-meas tran iafter avg i(vvout) from=27u to=29u
+meas tran sg_after min v(xota.sg) from=30u to=31u
+meas tran dnb_after max v(xota.dnb) from=30u to=31u
+meas tran iafter avg i(vvout) from=30u to=31u
 let iafter_ua = -1e6 * iafter
-meas tran ileak_out avg i(vvout) from=37u to=40u
-meas tran ileak_in avg i(vvin) from=37u to=40u
-meas tran vctrl_sleep max v(vctrl) from=37u to=40u
+meas tran ileak_out avg i(vvout) from=39u to=42u
+meas tran ileak_in avg i(vvin) from=39u to=42u
+meas tran vctrl_sleep max v(vctrl) from=39u to=42u
 let vctrl_sleep_mv = 1000 * vctrl_sleep
 meas tran t_hold when v(vctrl)=0.05 fall=last
-let hold_us = (t_hold - 29.05u) * 1e6
+let hold_us = (t_hold - 31.05u) * 1e6
 let isleep_na = -1e9 * (ileak_out + ileak_in)
-print vctrl_vin_ramp_mv release_rate release_t06_us release_end_vout slew_up slew_down sg_after dnb_after iafter_ua isleep_na vctrl_sleep_mv hold_us
+print vctrl_min vctrl_max vctrl_vin_ramp_mv release_rate release_t06_us release_end_vout slew_up slew_down sg_after dnb_after iafter_ua isleep_na vctrl_sleep_mv hold_us
 .endc
 .end

@@ -49,9 +49,13 @@ xpy ry ry vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xpz vctrl ry vop vop sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xpy
 
 * cancel the pull-down's reverse current near the bottom of the range
+* The returned current is sunk at VCTRL by its own mirror. Fed back through xnd it
+* would close a loop of gain 1.6 that latches xno on whenever VCTRL sits at ground.
 xnr rq nd vctrl gnd sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of xno
 xpq rq rq vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sub-nA diode
-xpq2 nd rq vout vout sky130_fd_pr__pfet_01v8_lvt w=1.8 l=4 ad=0.52 as=0.52 pd=3.78 ps=3.78 $ adds 1.8 times the replica current to xnd
+xpq2 nq rq vout vout sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 ad=0.46 as=0.46 pd=3.58 ps=3.58 $ 1.6 times the replica current
+xnq nq nq vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sub-nA diode
+xnq2 vctrl nq vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks it from VCTRL
 
 * large-error detectors, each with its own pair and tail
 * A detector trips when its copy, a third of the diode current, outweighs the other
@@ -59,16 +63,16 @@ xpq2 nd rq vout vout sky130_fd_pr__pfet_01v8_lvt w=1.8 l=4 ad=0.52 as=0.52 pd=3.
 * current the tail actually passes. A mirror left without current keeps the boost
 * off. The bleed, a twentieth of the tail, keeps each diode alive so that a detector
 * lets go within a microsecond of a full-scale error.
-xtu tu nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two bias units, for speed
-xmu1 du vref tu gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the tail keeps 20 mV at slow_cold; 1.2 mV sigma on the trip point
-xmu2 up vfb tu gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmu1
-xbu du nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed
+xtu tu nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three bias units, trips within 0.5 us at slow_cold
+xmu1 du vref tu gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ wide, so the tail keeps 20 mV at slow_cold; 1.2 mV sigma on the trip point
+xmu2 up vfb tu gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ matches xmu1, two fingers to halve the load on up
+xbu du nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed
 xpu1 du du vout vout sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.5 as=3.5 pd=24.58 ps=24.58 $ 48 um2 for matching
 xpu2 up du vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of xpu1
-xtd td nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two bias units, for speed
-xmd1 dd vfb td gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the tail keeps 20 mV at slow_cold; 1.2 mV sigma on the trip point
-xmd2 dn_det vref td gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmd1
-xbd dd nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed
+xtd td nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three bias units, trips within 0.5 us at slow_cold
+xmd1 dd vfb td gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ wide, so the tail keeps 20 mV at slow_cold; 1.2 mV sigma on the trip point
+xmd2 dn_det vref td gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ matches xmd1, two fingers to halve the load on dn_det
+xbd dd nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed
 xpd1 dd dd vout vout sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.5 as=3.5 pd=24.58 ps=24.58 $ 48 um2 for matching
 xpd2 dn_det dd vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of xpd1
 
@@ -93,15 +97,15 @@ xi1p dnx dn_det vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12
 xi1n dnx dn_det vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small load on the detector
 xidp dnb dnx vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns xnb2 on in 50 ns
 xidn dnb dnx gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds xnb2 off in sleep
-xsp dnx en vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps xidp off in sleep, when the sense ground floats
+xsp dnx en vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps xidp off in sleep, when the sense ground floats
 xnb2 vctrl dnb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at slow_cold down to 0.2 V
 
-* detector holds in sleep and during the release
-xsue up enb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ outweighs xpu2 at 0.4 V
-xsur up low vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the source boost off while the release runs
-xsde dn_det enb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ outweighs xpd2 at 0.4 V
-xsdr dn_det low vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the sink boost off while the release runs
+* sleep holds
+* The source boost needs none, because xpk is open during the release and vboost is
+* gone in sleep.
+xsde dn_det enb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the detector is starved in sleep
 xsn nd enb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the pull-down gates in sleep, so a floating sense ground cannot reach VCTRL
+xsn2 nq enb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for xnq2
 
 * enable and supply detection, at VIN level
 xenp enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the hold gates in about 3 us at slow_cold
@@ -128,6 +132,7 @@ xnh vctrl enb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=12
 xwna na gnd sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xwnbb nbb gnd sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xwnd nd gnd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xwnq nq gnd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xwtail tail gnd sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xwup up gnd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xwdnx dnx gnd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
