@@ -42,8 +42,8 @@ xota vout vfb vref vctrl vssg_sense vin en vboost 0 ota
 vcomp cvc 0 dc 0 ac 1
 xcompchk cvc ctap 0 0 ota_comp
 
-.save v(vctrl) v(vout) v(vfb) v(vref) v(vin) v(en) v(vboost) v(vssg_sense) i(vvout) i(vvin) i(vforce) i(vcomp)
-.save v(xota.nb) v(xota.tail) v(xota.na) v(xota.nbb) v(xota.nd) v(xota.low) v(xota.ub) v(xota.dnb) v(xota.rg) v(xota.gb) v(xota.sg) v(xota.up) v(xota.dn_det)
+.save v(vctrl) v(vout) v(vref) v(vin) i(vvout) i(vvin) i(vforce) i(vcomp)
+.save v(xota.nb) v(xota.tail) v(xota.na) v(xota.nd) v(xota.low) v(xota.sg) v(xota.dnb)
 
 * start the operating point near balance, away from a false poly resistor solution
 .nodeset v(vctrl)=0.35 v(xota.tap)=0.35 v(xota.xcomp.cz)=0.35 v(xota.nb)=0.35

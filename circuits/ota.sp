@@ -18,13 +18,13 @@ xnb nb nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 
 * input pair, VFB on the sinking side
 xnt tail nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the bias, keeps the pair's own nodes fast
-xma na vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ wide, so the tail keeps 36 mV at slow_cold; 100 um2 for 0.55 mV sigma
+xma na vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ wide, so the tail keeps 24 mV at slow_cold; 100 um2 for 0.55 mV sigma
 xmb nbb vfb tail gnd sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ matches xma
 
 * loads with partial positive feedback
 * Each side is a diode of two units and a cross-coupled unit gated by the other side,
 * which gives the mirrors 3.3 times the differential gain without hysteresis.
-xda na na vout vout sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.3 as=9.3 pd=64.58 ps=64.58 $ 0.52 V at slow_cold for 105 nA, leaves 0.14 V on the pair
+xda na na vout vout sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.3 as=9.3 pd=64.58 ps=64.58 $ 0.5 V at slow_cold, leaves 0.17 V on the pair
 xxa na nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=22.4 l=6 ad=6.5 as=6.5 pd=45.38 ps=45.38 $ 0.7 of xda
 xdb nbb nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.3 as=9.3 pd=64.58 ps=64.58 $ matches xda
 xxb nbb na vout vout sky130_fd_pr__pfet_01v8_lvt w=22.4 l=6 ad=6.5 as=6.5 pd=45.38 ps=45.38 $ matches xxa
@@ -38,9 +38,9 @@ xnd nd nd vssg_sense gnd sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.5
 xno vctrl nd vssg_sense gnd sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xnd
 
 * cancel the pull-up's reverse current near the top of the range
-* A copy of xpo with its source on VCTRL carries the reverse current that xpo loses there;
-* The model's body effect makes the replica pass about 1.75 times the true loss, so
-* 1.4 times its current is returned and about 70 % of the loss is made good.
+* A copy of xpo with its source on VCTRL carries the reverse current that xpo loses
+* there. The model's body effect makes the copy pass about 1.75 times the true loss at
+* tt, so 1.4 times its current is returned and about 70 % of the loss is made good.
 xpr rp na vctrl vop sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xpo
 xnk rp vout rt gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the replica path while VOUT is low
 xnx rt rt vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sub-nA diode
@@ -59,17 +59,17 @@ xnq2 vctrl nq vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29
 
 * large-error detectors, each with its own pair and tail
 * A detector trips when its copy, a third of the diode current, outweighs the other
-* side, so one side must carry about 2.6 times the other (34 mV at tt) whatever
+* side, so one side must carry about 2.8 times the other (36 mV at tt) whatever
 * current the tail actually passes. A mirror left without current keeps the boost
 * off. The bleed, a twentieth of the tail, keeps each diode alive so that a detector
 * lets go within a microsecond of a full-scale error.
-xtu tu nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three bias units, trips within 0.5 us at slow_cold
+xtu tu nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three bias units, trips within 1 us of a 50 mV error at slow_cold
 xmu1 du vref tu gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ wide, so the tail keeps 20 mV at slow_cold; 1.2 mV sigma on the trip point
 xmu2 up vfb tu gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ matches xmu1, two fingers to halve the load on up
 xbu du nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed
 xpu1 du du vout vout sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.5 as=3.5 pd=24.58 ps=24.58 $ 48 um2 for matching
 xpu2 up du vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of xpu1
-xtd td nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three bias units, trips within 0.5 us at slow_cold
+xtd td nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three bias units, trips within 1 us of a 50 mV error at slow_cold
 xmd1 dd vfb td gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ wide, so the tail keeps 20 mV at slow_cold; 1.2 mV sigma on the trip point
 xmd2 dn_det vref td gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ matches xmd1, two fingers to halve the load on dn_det
 xbd dd nb vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed
@@ -108,9 +108,9 @@ xsn nd enb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xsn2 nq enb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for xnq2
 
 * enable and supply detection, at VIN level
-xenp enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the hold gates in about 3 us at slow_cold
+xenp enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the hold gates in about 4 us at slow_cold
 xenn enb en gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, a regular nfet leaves enb half up at tt and the hold then loads VCTRL
-xlop low vout vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high while VOUT is below about VIN
+xlop low vout vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high until VOUT reaches 0.57 to 0.59 V
 xlon low vout gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, sets the trip near VIN
 
 * start-up release from the boosted rail
@@ -119,7 +119,7 @@ xlon low vout gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 xgp rg low vboost vboost sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 nA at slow_cold during the release
 xgn rg low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA at slow_cold
 
-xrel rm rg vboost vboost sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 35 kohm on at slow_cold
+xrel rm rg vboost vboost sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 35 kohm when on at slow_cold
 xrel2 rs rg rm vboost sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, so the leakage of xrel goes to xrk
 xrk rm rg gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drains the leakage of xrel once the release has ended
 xrs rs tap gnd sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ 20 kohm, the rate is set by the compensation behind the tap
