@@ -46,7 +46,11 @@ xcompchk cvc ctap 0 0 ota_comp
 .save v(xota.nb) v(xota.tail) v(xota.na) v(xota.nd) v(xota.low) v(xota.sg) v(xota.dnb)
 
 * start the operating point near balance, away from a false poly resistor solution
+* The compensation capacitor's node has no DC path but the poly resistor, whose
+* voltage term overflows on a wild Newton step in the DC sweeps, so every node gets
+* 1 Tohm to ground (under 1 pA here).
 .nodeset v(vctrl)=0.35 v(xota.tap)=0.35 v(xota.xcomp.cz)=0.35 v(xota.nb)=0.35
+.option rshunt=1e12
 
 .control
 set num_threads=1
