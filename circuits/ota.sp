@@ -23,30 +23,39 @@ xmb nbb vfb tail gnd sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58
 
 * loads with partial positive feedback
 * Each side is a diode of two units and a cross-coupled unit gated by the other side,
-* which gives the mirrors five times the differential gain without hysteresis.
+* which gives the mirrors 3.3 times the differential gain without hysteresis.
 xda na na vout vout sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.3 as=9.3 pd=64.58 ps=64.58 $ 0.5 V at slow_cold, leaves 0.17 V on the pair
-xxa na nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=25.6 l=6 ad=7.4 as=7.4 pd=51.78 ps=51.78 $ 0.8 of xda
+xxa na nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=22.4 l=6 ad=6.5 as=6.5 pd=45.38 ps=45.38 $ 0.7 of xda
 xdb nbb nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.3 as=9.3 pd=64.58 ps=64.58 $ matches xda
-xxb nbb na vout vout sky130_fd_pr__pfet_01v8_lvt w=25.6 l=6 ad=7.4 as=7.4 pd=51.78 ps=51.78 $ matches xxa
+xxb nbb na vout vout sky130_fd_pr__pfet_01v8_lvt w=22.4 l=6 ad=6.5 as=6.5 pd=45.38 ps=45.38 $ matches xxa
 
-* output branches, both sides copied at about 4 nA
+* output branches, both sides copied at about 6 nA
 * Every pfet that touches VCTRL sits in one well (vop) behind xpk, so none conducts
 * backwards while the release lifts VCTRL above a low VOUT.
-xpo vctrl na vop vop sky130_fd_pr__pfet_01v8_lvt w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance, 72 um2 for matching
-xpc nd nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpo
+xpo vctrl na vop vop sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long for output resistance, 108 um2 for matching
+xpc nd nbb vout vout sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xpo
 xnd nd nd vssg_sense gnd sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regular threshold for twice the early voltage of lvt
 xno vctrl nd vssg_sense gnd sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xnd
 
+* cancel the pull-up's reverse current near the top of the range
+* A copy of xpo with its source on VCTRL carries the reverse current that xpo loses
+* there. The model's body effect makes the copy pass about 1.75 times the true loss at
+* tt, so 1.4 times its current is returned and about 70 % of the loss is made good.
+xpr rp na vctrl vop sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xpo
+xnk rp vout rt gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the replica path while VOUT is low
+xnx rt rt vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sub-nA diode
+xny ry rt vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=4 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ 1.4 times xnx, never enough to turn the output conductance negative
+xpy ry ry vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the current to VCTRL
+xpz vctrl ry vop vop sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xpy
+
 * cancel the pull-down's reverse current near the bottom of the range
 * The returned current is sunk at VCTRL by its own mirror. Fed back through xnd it
-* would close a loop that latches xno on whenever VCTRL sits at ground. The ratio is
-* kept at 1.3 on 32 um2 devices, so mismatch cannot push it to an over-cancellation
-* and a negative output conductance.
+* would close a loop of gain 1.6 that latches xno on whenever VCTRL sits at ground.
 xnr rq nd vctrl gnd sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of xno
-xpq rq rq vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sub-nA diode
-xpq2 nq rq vout vout sky130_fd_pr__pfet_01v8_lvt w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ 1.3 times the replica current
-xnq nq nq vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sub-nA diode
-xnq2 vctrl nq vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks it from VCTRL
+xpq rq rq vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sub-nA diode
+xpq2 nq rq vout vout sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 ad=0.46 as=0.46 pd=3.58 ps=3.58 $ 1.6 times the replica current
+xnq nq nq vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sub-nA diode
+xnq2 vctrl nq vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks it from VCTRL
 
 * large-error detectors, each with its own pair and tail
 * A detector trips when its copy, a third of the diode current, outweighs the other
