@@ -69,3 +69,41 @@ Sink boost tripped near balance
 -------------------------------
 
 The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillates. Both detectors must be referred to the actual tail current, which is open.
+
+OTA output conductance near the rails
+-------------------------------------
+
+With VCTRL at 0.6 V on a 0.7 V supply the output pfet has 0.1 V across it, and its reverse current alone limits the gain to about 40. The nfet_01v8_lvt early voltage also stays near 6 V at any length, so the mid-range gain of a plain mirror output was about 110 (device bench, tt). The loads now have a cross-coupled unit of 0.7 beside each diode, which multiplies the differential gain by 3.3, and a replica of the output pfet with its source on VCTRL returns most of the reverse current. Returned at 1.8 times, it over-cancelled and VCTRL jumped between 0.32 and 0.63 V with hysteresis (``ota`` bench, tt), because the model's body effect makes the replica pass about 1.75 times the true loss. It is now returned at 1.4 times.
+
+OTA bottom cancellation latched the pull-down
+---------------------------------------------
+
+The replica current of the pull-down was first returned into the pull-down's own diode. With VCTRL at ground the replica equals the pull-down, so that loop had a gain of 1.6 and latched the pull-down on. VCTRL then stuck at ground after every sink boost, and the sleep leakage at slow_cold rose to 261 nA. The current is now sunk at VCTRL by a separate mirror whose gate is grounded in sleep.
+
+OTA detectors stuck after VOUT came up
+--------------------------------------
+
+When VOUT ramped from 0.2 to 0.7 V, the gates of the large detector pfets followed VOUT through their gate-to-well capacitance, and the nA currents of the detectors could not pull them back for about 2 us. Both boosts were on together and drew 6.8 uA (``ota`` bench, tt). Each detector now compares a copy of a third of its diode current with the other side, so a mirror left without current keeps its boost off, and a bleed of a twentieth of the tail keeps each diode alive.
+
+OTA leakage into VCTRL at fast_hot
+----------------------------------
+
+The source-boost pfet, off with its gate at VOUT, leaked 3.1 nA into VCTRL and the release switch 0.7 nA, a systematic offset of 6.3 mV at fast_hot. The boost is now switched by a pfet whose gate is driven to vboost, 0.1 to 0.5 V above VOUT, and the leakage of the stacked release switch is drained to ground at their midpoint. A first version put the well of that switch on the node between it and the boost pfet, whose source junction then passed 4.7 nA from VOUT. Every pfet that touches VCTRL now shares one well behind a switch that opens during the release.
+
+OTA release could not lift VCTRL above a low VOUT
+-------------------------------------------------
+
+With VOUT held low, the pfets on VCTRL conducted backwards into VOUT and the release stalled near 0.59 V at tt. They now sit in the switched well, and the replica path is cut by an nfet gated by VOUT. A regular-threshold nfet in the enable inverter left the hold gate half up at tt, where the hold sank the whole release current. It is now lvt. A latch on the release gate, driven from a slow node, set at slow_cold before the release began and the release never ran. The gate is now pulled up by a pfet gated by the low-VOUT signal, which sees only vboost minus VIN during the release.
+
+OTA detectors tripped at 20 mV at slow_cold (open in mismatch)
+--------------------------------------------------------------
+
+With 6/2 um detector pairs the detector tails had almost no voltage at slow_cold, and a bleed referred to the nominal bias tripped both boosts at 20 mV of error. The pairs are now 20/1 um with a bleed of a twentieth of the tail.
+
+OTA latched in mismatch samples (open)
+--------------------------------------
+
+In 4 of 10 fixed-seed samples at tt (``signoff sim ... ota --samples 10``), VCTRL jumped across its whole range at a single step of the fine sweep, 5.6 to 8 mV below VREF. The other six samples gave offsets of -0.9 to 2.0 mV. A trial with the load feedback raised to 0.8 and the top cancellation removed latched the same way at nominal tt, with the jump 4 mV below VREF. The load feedback, not only the cancellation, is therefore suspected. No further run was made, and this circuit keeps a feedback of 0.7 with the cancellation at 1.4.
+
+The OTA bench's DC sweeps also overflowed the res_xhigh_po voltage term on the compensation node, which has no DC path but that resistor, and ngspice then reported an error that voids the run (fast_hot, slow_cold). The bench now starts from a nodeset and gives every node 1 Tohm to ground.
+
