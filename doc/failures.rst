@@ -95,8 +95,8 @@ OTA release could not lift VCTRL above a low VOUT
 
 With VOUT held low, the pfets on VCTRL conducted backwards into VOUT and the release stalled near 0.59 V at tt. They now sit in the switched well, and the replica path is cut by an nfet gated by VOUT. A regular-threshold nfet in the enable inverter left the hold gate half up at tt, where the hold sank the whole release current. It is now lvt. A latch on the release gate, driven from a slow node, set at slow_cold before the release began and the release never ran. The gate is now pulled up by a pfet gated by the low-VOUT signal, which sees only vboost minus VIN during the release.
 
-OTA detectors tripped at 20 mV at slow_cold (open in mismatch)
---------------------------------------------------------------
+OTA detectors tripped at 20 mV at slow_cold
+-----------------------------------------------
 
 With 6/2 um detector pairs the detector tails had almost no voltage at slow_cold, and a bleed referred to the nominal bias tripped both boosts at 20 mV of error. The pairs are now 20/1 um with a bleed of a twentieth of the tail.
 
