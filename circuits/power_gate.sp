@@ -2,11 +2,11 @@
 .subckt power_gate en vin ph_a ph_b vssg_ring vssg_drive vssg_sense vboost gnd
 
 * invert the enable
-xpe enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 uA at ss, lifts the pull-down gate in 0.3 us
-xne enb en gnd gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ releases the pull-down within 0.3 us at ss, L 1 for sleep
+xpe enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.2 uA at ss, lifts the pull-down gate in 0.3 us
+xne enb en gnd gnd sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1 uA at ss, releases the pull-down in 0.4 us, L 1 for sleep
 
 * discharge the boosted gate
-xpdv vboost enb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58 $ 2.5 uA with its gate at VIN at ss, empties 2 pF from 2 VIN in 0.6 us
+xpdv vboost enb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58 $ 3.5 uA with its gate at VIN at ss, empties 2 pF from 2 VIN in 0.45 us
 
 * gate the grounds
 xlr vssg_ring en gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 ad=290 as=290 pd=2000.58 ps=2000.58 $ 8 uA at 40 mV with its gate at VIN at ss
@@ -46,7 +46,7 @@ xnsa vin sta ta gnd sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 
 xnsb vin stb tb gnd sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xnsa
 
 * estimated wire loads
-cwenb enb gnd 20f
+cwenb enb gnd 25f
 cwvb vboost gnd 30f
 cwra ra gnd 5f
 cwrb rb gnd 5f
