@@ -69,3 +69,24 @@ Sink boost tripped near balance
 -------------------------------
 
 The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillates. Both detectors must be referred to the actual tail current, which is open.
+
+Booster start-up feed stopped a threshold below VIN
+---------------------------------------------------
+
+The first power-gate booster refilled its top plates at start-up from a node fed by an nfet with its gate at EN. That nfet is a source follower, so the node sat near 0.13 V and the top plates never reached VIN. VBOOST stayed below 0.1 V (``power_gate`` bench, ss models at 0.5 V). The start-up refill now takes the ring phases through regular-threshold pfets gated by the inverted enable, so it is cut in sleep even though the stopped ring leaves its phases near VIN.
+
+Level shifter drained the stacked gate plates
+---------------------------------------------
+
+A level shifter supplied straight from a small capacitor stack (VIN on VBOOST) was tried for the refill gates. When a phase fell, its pull-down turned on while the opposite pfet was still on, and each cycle it emptied the stacked plate to 0.23 V. VBOOST fell from 0.82 to 0.73 V at tt (``power_gate`` bench). The stack and the level shifter were removed, and the cross-coupled refill was widened to 40 um with 4 pF plates instead.
+
+Booster does not start at slow_cold, 0.4 V (open)
+-------------------------------------------------
+
+At ss, 0 C and 0.4 V, VBOOST settles at 0.13 V instead of 1.7 VIN, so none of the boosted legs conducts (``power_gate`` bench, slow_cold). The phases reach only 0.68 V, and an nfet_01v8_lvt needs about 0.6 V of VGS to pass 1 uA/um there. As a result, no phase-driven switch can refill a top plate above about 0.25 V. A cross-coupled refill has only VIN·k of gate drive (0.36 V), so it cannot raise the plate further. Within the 50 fF phase budget and the sleep rules, no other gate above about 1 V is available until VBOOST exists. Three variants were run on the same bench at slow_cold:
+
+1. Regular-threshold output pfets, with top plates resting at VIN in sleep and a phase-gated refill. VBOOST reached 0.13 V, because the output pfets carry only nanoamperes with VSG near 0.5 V at start-up.
+2. Pfet refill (VSG = VIN), with its gates driven from a max(VIN, VBOOST) rail. VBOOST reached 0.02 V. The rail sagged to 0.31 V, the refill pfets never turned off while their plates were high, and they returned the charge to VIN.
+3. The cross-coupled doubler that is kept, with a 40 um pfet pull-up and an EN-gated phase refill. VBOOST reached 0.13 V. The bottom plates swing only to 0.3 V in a 167 ns half period, and the top plates refill only to 0.18 V.
+
+The boosted-leg rows at slow_cold stay open on this. Note that the ring itself does not self-start below about 0.45 V (above).
