@@ -85,7 +85,7 @@ Booster does not start at slow_cold, 0.4 V (open)
 
 At ss, 0 C and 0.4 V, VBOOST settles at 0.13 V instead of 1.7 VIN, so none of the boosted legs conducts (``power_gate`` bench, slow_cold). The phases reach only 0.68 V, and an nfet_01v8_lvt needs about 0.6 V of VGS to pass 1 uA/um there. As a result, no phase-driven switch can refill a top plate above about 0.25 V. A cross-coupled refill has only VIN·k of gate drive (0.36 V), so it cannot raise the plate further. Within the 50 fF phase budget and the sleep rules, no other gate above about 1 V is available until VBOOST exists. Three variants were run on the same bench at slow_cold:
 
-1. Regular-threshold output pfets, with top plates resting at VIN in sleep and a phase-gated refill. VBOOST reached 0.13 V, because the output pfets carry only nanoamperes with VSG near 0.5 V at start-up.
+1. Regular-threshold output pfets, with top plates resting at VIN in sleep and a phase-gated refill. VBOOST reached 0.15 V, because the output pfets carry only nanoamperes with VSG near 0.5 V at start-up.
 2. Pfet refill (VSG = VIN), with its gates driven from a max(VIN, VBOOST) rail. VBOOST reached 0.02 V. The rail sagged to 0.31 V, the refill pfets never turned off while their plates were high, and they returned the charge to VIN.
 3. The cross-coupled doubler that is kept, with a 40 um pfet pull-up and an EN-gated phase refill. VBOOST reached 0.13 V. The bottom plates swing only to 0.3 V in a 167 ns half period, and the top plates refill only to 0.18 V.
 
