@@ -87,6 +87,6 @@ At ss, 0 C and 0.4 V, VBOOST settles at 0.13 V instead of 1.7 VIN, so none of th
 
 1. Regular-threshold output pfets, with top plates resting at VIN in sleep and a phase-gated refill. VBOOST reached 0.15 V, because the output pfets carry only nanoamperes with VSG near 0.5 V at start-up.
 2. Pfet refill (VSG = VIN), with its gates driven from a max(VIN, VBOOST) rail. VBOOST reached 0.02 V. The rail sagged to 0.31 V, the refill pfets never turned off while their plates were high, and they returned the charge to VIN.
-3. The cross-coupled doubler that is kept, with a 40 um pfet pull-up and an EN-gated phase refill. VBOOST reached 0.13 V. The bottom plates swing only to 0.3 V in a 167 ns half period, and the top plates refill only to 0.18 V.
+3. The cross-coupled doubler that is kept, with a 20 um pfet pull-up and an EN-gated phase refill. VBOOST reached 0.13 V. The bottom plates swing only to 0.3 V in a 167 ns half period, and the top plates refill only to 0.18 V.
 
 The boosted-leg rows at slow_cold stay open on this. Note that the ring itself does not self-start below about 0.45 V (above).
