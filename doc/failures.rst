@@ -69,3 +69,45 @@ Sink boost tripped near balance
 -------------------------------
 
 The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillates. Both detectors must be referred to the actual tail current, which is open.
+
+The entries below come from the doubler bench (one doubler with its drive, phases from sources behind 2 kOhm), run by hand at the corner named.
+
+Doubler stuck with empty bootstrap capacitors
+---------------------------------------------
+
+With the bootstrap bottoms pulled down by the kick of the input switch gate, and the lift switched by the other side's input gate, every boosted node waited on another boosted node. From the bench's operating point, where both bootstrap capacitors start empty, the plates rose to 0.3 V and stayed there (slow_cold, 0.4 V). Devices driven by the phase pins alone now start the loop: a bottom pull-down on pb, a lift on pa, a top refill through a node kicked by pb, and a reset of each input gate to VIN while its plate is up. The doubler now reaches full output 12 periods after the operating point at slow_cold. Note that the margin is small: with the pin-driven devices at half their width, the doubler stayed at the low level for more than 20 periods into 0.6 V.
+
+Input switch gates too weak when kicked from the other bootstrap top
+--------------------------------------------------------------------
+
+The kick of each input switch gate was first supplied by the other side's bootstrap top, which rises only as that side lifts, so at slow_cold the kick reached 0.33 V in 130 ns and the bootstrap tops were refilled to 0.25 V instead of VIN. A kick supplied from VOUT raised the output to 31 uA into 0.7 V, but only 26 uA into 0.6 V. The kicks now come from a rail fed by the flying tops before each transfer, clamped two thresholds above VIN so that a kicked gate stays under 1.8 V at fast_hot. A rail fed by the bootstrap tops instead cost less input charge, but it left the doubler stuck on a cold start, and was removed.
+
+Lift limited by a pfet at VSG = VIN
+-----------------------------------
+
+A 160 um lift pfet whose gate was handed to the mirror node carried at most 20 uA at slow_cold, so the bootstrap bottom sagged to 0.3 V during each transfer and the pump gave 17 uA into 0.7 V for five doublers. The lift is now an nfet whose gate is the other side's kicked input gate, fed by a 1200 um mirror pfet whose gate never switches.
+
+Plate held up by a shared footer
+--------------------------------
+
+With 40 um footers, the plate pull-down and the bottom pull-down of one side together asked for more than the footer passes at VCTRL 0.6 V, slow_cold, and the falling plate sat at 0.1 V while the input switch refilled its top. The footers are now 80 um, which pass 20 uA at VCTRL 0.55 V and 63 uA at 0.6 V.
+
+Pump short of its budget with four units (fixed by five)
+--------------------------------------------------------
+
+With four 0.985 pF units per flying capacitor, five doublers gave 42.7 uA into 0.6 V and 35.7 uA into 0.7 V at slow_cold, 3 MHz, against 45 and 37 uA, because a transfer reaches only about 80 % of its ideal charge. Five units give 51.5 and 44.3 uA. The unit count is the doubler's units parameter.
+
+Efficiency at 0.45 V above its budget (open)
+--------------------------------------------
+
+At tt, 0.45 V, 1.2 MHz and full speed, five doublers deliver 28.4 uA into 0.7 V for 3.59 times that charge from VIN, against at most 3.3. Most of the excess is the charge of the kicked gates (input switch, top refill and lift, about 100 um of L 0.35 um gate on each kicked node), which the kick rail takes from the flying tops, so from the output. These widths are set at slow_cold and can only shrink if the kicked gates rise higher there.
+
+Swing below 1.7 VIN at fast_hot, full speed (open)
+--------------------------------------------------
+
+At fast_hot and 30 MHz with VCTRL at 0.6 V, each doubler delivers about 107 uA, ten times its share of the load, and the plate swing falls to 1.41 VIN into 0.6 V and 1.50 VIN into 0.7 V, because the bottom pull-down on the kick does not empty the bottom within the 16 ns half period. The loop never runs the pump at full speed there, but the swing row of the plan is not met at that point.
+
+Output switch leakage at fast_hot (open)
+----------------------------------------
+
+An output switch that is off has its gate at VOUT, so it leaks from VOUT into its top at VSG = 0, and at fast_hot this leak runs on through the input switch to VIN. With VCTRL at 0.1 V five doublers draw 1.5 uA from VOUT. With throttled phases (30 kHz, VCTRL 0.3 V) the input gates also droop through their cold-start reset pfets, and the input switch conducts with its top up to 74 mV above VIN. A gate level above VOUT for the off state, or longer output switches, would remove it.
