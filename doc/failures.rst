@@ -75,7 +75,7 @@ The entries below come from the doubler bench (one doubler with its drive, phase
 Doubler stuck with empty bootstrap capacitors
 ---------------------------------------------
 
-With the bootstrap bottoms pulled down by the kick of the input switch gate, and the lift switched by the other side's input gate, every boosted node waited on another boosted node. From the bench's operating point, where both bootstrap capacitors start empty, the plates rose to 0.3 V and stayed there (slow_cold, 0.4 V). Devices driven by the phase pins alone now start the loop: a bottom pull-down on pb, a lift on pa, a top refill through a node kicked by pb, and a reset of each input gate to VIN while its plate is up. The doubler now reaches full output 12 periods after the operating point at slow_cold. Note that the margin is small: with the pin-driven devices at half their width, the doubler stayed at the low level for more than 20 periods into 0.6 V.
+With the bootstrap bottoms pulled down by the kick of the input switch gate, and the lift switched by the other side's input gate, every boosted node waited on another boosted node. From the bench's operating point, where both bootstrap capacitors start empty, the plates rose to 0.3 V and stayed there (slow_cold, 0.4 V). Devices driven by the phase pins alone now start the loop: a bottom pull-down on pb, a lift on pa, a top refill through a node kicked by pb, and a reset of each input gate to VIN while its plate is up. The doubler now reaches full output 12 periods after the operating point at slow_cold. Note that the margin is small. With the input gate reset made an nfet on pa, which reaches only about 0.3 V at slow_cold, the doubler stayed at the low level for the whole 30-period first segment into 0.6 V, even with the other pin-driven devices twice as wide.
 
 Input switch gates too weak when kicked from the other bootstrap top
 --------------------------------------------------------------------
