@@ -62,6 +62,7 @@ xdut vin vout vctrl vssg_drive pa pb la lb 0 doubler
 vseg seg 0 pwl(0 0 {m1} 0 {m1+1p} 1 {t1} 1 {t1+1p} 0 {m2} 0 {m2+1p} 2 {t2} 2 {t2+1p} 0 {m3} 0 {m3+1p} 3 {t3} 3 {t3+1p} 0 {m4} 0 {m4+1p} 4 {t4} 4)
 
 * forward and returned charge at the output, returned charge at the input
+* The returned charge at the output also holds what the output switch gates and the kick rail draw from VOUT.
 bforward forward 0 v={max(i(vload), 0)}
 breturned returned 0 v={max(-i(vload), 0)}
 bback back 0 v={max(i(vharv), 0)}
@@ -94,7 +95,7 @@ bback back 0 v={max(i(vharv), 0)}
 .meas tran pin2 integ i(vpa) from={m2+period/10} to={m2+period/10+4*edge}
 .meas tran lead2 integ i(vla) from={m2} to={m2+4*edge}
 
-* figures; each expression is padded, because ngspice writes the result over its text
+* Pad each expression below, because ngspice writes the result over its text.
 * currents for five doublers in uA
 .meas tran pump_06_ua param='5e6*out1                        '
 .meas tran pump_07_ua param='5e6*out2                        '
@@ -124,6 +125,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 wrdata doubler.dat v(seg) v(vin) v(vout) v(xdut.top_a) v(xdut.top_b) v(xdut.gate_in_a) v(xdut.gate_in_b) v(xdut.kick_a) v(xdut.kick_b) v(xdut.gate_out_a) v(xdut.gate_out_b)
+* Quit here, because batch mode would otherwise run the transient a second time.
 quit
 .endc
 .end
