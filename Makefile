@@ -53,7 +53,7 @@ pump: layout
 
 # Run the long mismatch sweep of start-up at slow_cold (300 samples, hours on 8 cores)
 mismatch: layout
-	signoff sim signoff/wacor.toml startup --corner slow_cold --at vdd=0.4,iload=30u --samples 300
+	signoff sim signoff/wacor.toml startup --corner slow_cold --at vdd=0.4 --at iload=30u --samples 300
 
 # Run each block's shortest bench once at the crossed corners
 CROSSED := slow_cold_high fast_hot_low fast_hot_04 slow_cold_06 slow_hot fast_cold

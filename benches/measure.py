@@ -131,7 +131,7 @@ def regulation(data):
     vout, vin, supply = column(data, "v(vout)"), column(data, "v(vin)"), column(data, "v(harv)")
     source, sink = column(data, "i(vharv)"), column(data, "i(vsink)")
     settle = column(data, "v(psettle)")[0]
-    start, stop, frequency = ten_periods(time, column(data, "v(xdut.clk_a)"), supply[-1] / 2, settle)
+    start, stop, frequency = ten_periods(time, column(data, "v(xdut.ph_a)"), supply[-1] / 2, settle)
     power_in = mean(time, [-volts * amps for volts, amps in zip(vin, source)], start, stop)
     power_out = mean(time, [volts * amps for volts, amps in zip(vout, sink)], start, stop)
     if power_in <= 0:
@@ -151,7 +151,7 @@ def regulation(data):
 def startup(data):
     time, vout = column(data, "time"), column(data, "v(vout)")
     supply, vctrl = column(data, "v(harv)"), column(data, "v(xdut.vctrl)")
-    sense, boost = column(data, "v(xdut.vssg_sense)"), column(data, "v(xdut.xgate.vboost)")
+    sense, boost = column(data, "v(xdut.vssg_sense)"), column(data, "v(xdut.vboost)")
     enable = first_rise(time, column(data, "v(en)"), supply[-1] / 2, "EN")
     end = time[-1]
     final = mean(time, vout, end - 1e-6, end)
@@ -205,7 +205,7 @@ def loadstep(data):
 
 def sleep(data):
     time, supply = column(data, "time"), column(data, "v(harv)")
-    source, boost, clock = column(data, "i(vharv)"), column(data, "v(xdut.xgate.vboost)"), column(data, "v(xdut.clk_a)")
+    source, boost, clock = column(data, "i(vharv)"), column(data, "v(xdut.vboost)"), column(data, "v(xdut.ph_a)")
     level = supply[-1] / 2
     off = first_fall(time, column(data, "v(en)"), level, "EN")
     end = time[-1]

@@ -1,12 +1,12 @@
 * Regulation over ten VCO periods
 .include ../circuits/wacor.sp
-.param vdd=0.5 iload=30u vref=0.35
+.param vdd=0.5 iload=30u vref=0.35 ten=5u
 .param tstop=30u tsettle=24u
 
-* harvester behind 20 ohm, enable following it
+* harvester behind 20 ohm, enable once it has settled
 vharv harv 0 pwl(0 0 1u {vdd})
 rharv harv vin 20
-ven enpin 0 pwl(0 0 1u {vdd})
+ven enpin 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
 ren enpin en 10k
 
 * reference behind its source impedance
@@ -23,7 +23,7 @@ xdut vin vout en vref 0 wacor
 * settling time for the measurement
 vsettle psettle 0 {tsettle}
 
-.save v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.clk_a) v(psettle)
+.save v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.ph_a) v(psettle)
 * Start discharged, skipping the operating point, which can run away in the
 * xhigh_po resistors while the sense ground floats.
 .tran 1n {tstop} uic
@@ -33,6 +33,6 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata regulation.dat v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.clk_a) v(psettle)
+wrdata regulation.dat v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.ph_a) v(psettle)
 .endc
 .end

@@ -1,12 +1,12 @@
 * Sleep current after regulation
 .include ../circuits/wacor.sp
-.param vdd=0.6 iload=0 vref=0.35
-.param toff=12u tstop=30u
+.param vdd=0.6 iload=0 vref=0.35 ten=5u
+.param toff=17u tstop=35u
 
-* harvester behind 20 ohm, enable following it
+* harvester behind 20 ohm, enable once it has settled
 vharv harv 0 pwl(0 0 1u {vdd})
 rharv harv vin 20
-ven enpin 0 pwl(0 0 1u {vdd} {toff} {vdd} {toff+100n} 0)
+ven enpin 0 pwl(0 0 {ten} 0 {ten+100n} {vdd} {toff} {vdd} {toff+100n} 0)
 ren enpin en 10k
 
 * reference behind its source impedance
@@ -20,7 +20,7 @@ bload sink 0 i={iload}*min(1, max(v(vout), 0)/0.1)
 
 xdut vin vout en vref 0 wacor
 
-.save v(vout) v(en) v(harv) i(vharv) v(xdut.xgate.vboost) v(xdut.clk_a)
+.save v(vout) v(en) v(harv) i(vharv) v(xdut.vboost) v(xdut.ph_a)
 * Start discharged, skipping the operating point, which can run away in the
 * xhigh_po resistors while the sense ground floats.
 .tran 2n {tstop} uic
@@ -30,6 +30,6 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata sleep.dat v(vout) v(en) v(harv) i(vharv) v(xdut.xgate.vboost) v(xdut.clk_a)
+wrdata sleep.dat v(vout) v(en) v(harv) i(vharv) v(xdut.vboost) v(xdut.ph_a)
 .endc
 .end

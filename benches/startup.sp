@@ -1,12 +1,12 @@
 * Start-up from enable
 .include ../circuits/wacor.sp
-.param vdd=0.4 iload=30u vref=0.35
-.param tstop=20u
+.param vdd=0.4 iload=30u vref=0.35 ten=5u
+.param tstop=25u
 
-* harvester behind 20 ohm, enable following it
+* harvester behind 20 ohm, enable once it has settled
 vharv harv 0 pwl(0 0 1u {vdd})
 rharv harv vin 20
-ven enpin 0 pwl(0 0 1u {vdd})
+ven enpin 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
 ren enpin en 10k
 
 * reference behind its source impedance
@@ -20,7 +20,7 @@ bload sink 0 i={iload}*min(1, max(v(vout), 0)/0.1)
 
 xdut vin vout en vref 0 wacor
 
-.save v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.xgate.vboost)
+.save v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.vboost)
 * Start discharged, skipping the operating point, which can run away in the
 * xhigh_po resistors while the sense ground floats.
 .tran 2n {tstop} uic
@@ -30,6 +30,6 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata startup.dat v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.xgate.vboost)
+wrdata startup.dat v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.vboost)
 .endc
 .end

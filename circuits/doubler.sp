@@ -1,5 +1,5 @@
 * Cross-coupled doubler with its drive
-.subckt doubler vin vout vctrl vssg_drive pa pb la lb gnd units=5
+.subckt doubler vin vout vctrl vssg_drive pa pb la lb gnd units=2
 
 * flying capacitors, units of 0.985 pF (0.88 of that at cap low)
 * Five units, not four, because a transfer at slow_cold reaches about 80 % of its ideal charge.
@@ -96,25 +96,4 @@ xfm mirror vctrl vssg_drive gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 a
 xmd mirror mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so it draws under 6 nA at full speed at slow_cold
 xms feed mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 m=12 ad=29 as=29 pd=200.58 ps=200.58 $ 1 kohm at VSG = VIN, slow_cold, twelve 100 um devices as one, shared by the two lifts, its gate never switches
 
-* estimated wire loads, with 8 fF of met3 bottom plate per unit
-cwta top_a gnd 10f
-cwtb top_b gnd 10f
-cwpa plate_a gnd {10f + 8f*units}
-cwpb plate_b gnd {10f + 8f*units}
-cwba base_a gnd {10f + 48f*units}
-cwbb base_b gnd {10f + 48f*units}
-cwka boost_a gnd 10f
-cwkb boost_b gnd 10f
-cwga gate_in_a gnd 5f
-cwgb gate_in_b gnd 5f
-cwoa gate_out_a gnd 3f
-cwob gate_out_b gnd 3f
-cwca kick_a gnd 16f
-cwcb kick_b gnd 16f
-cwla lift_a gnd 5f
-cwlb lift_b gnd 5f
-cwf feed gnd 30f
-cwr rail gnd 10f
-cwsa prime_a gnd 3f
-cwsb prime_b gnd 3f
 .ends doubler

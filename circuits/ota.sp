@@ -10,7 +10,7 @@ xcc cz gnd sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF
 xch cz hold gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the capacitor in sleep, so the VCTRL hold need not pass its charge
 .ends ota_comp
 
-.subckt ota vout vfb vref vctrl vssg_sense vin en vboost gnd
+.subckt ota vout vfb vref vctrl vssg_sense vin en vboost vlift gnd
 
 * bias from vout, about 60 nA
 xrb vout nb gnd sky130_fd_pr__res_xhigh_po w=0.35 l=800 $ 5.9 Mohm, sets the current from VOUT - VGS
@@ -89,7 +89,7 @@ xiun ub en vssg_sense gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.6
 
 * well switch, open while the release runs
 xpk vop gb vout vop sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.6 as=18.6 pd=128.58 ps=128.58 $ fully on in normal operation, carries the source boost
-xgbp gb rg vboost vboost sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts gb while the release runs, weak for a low trip point
+xgbp gb rg vlift vlift sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts gb while the release runs, weak for a low trip point
 xgbn gb rg gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ grounds gb once rg passes about 0.3 V
 
 * sink boost, driven to true ground so that it stays off in sleep
@@ -113,14 +113,24 @@ xenn enb en gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xlop low vout vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high until VOUT reaches 0.57 to 0.59 V
 xlon low vout gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, sets the trip near VIN
 
-* start-up release from the boosted rail
-* While low is at VIN the pull-up sees only vboost minus VIN and loses to xgn;
-* once low falls it sees the whole of vboost and opens the release at once.
-xgp rg low vboost vboost sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 nA at slow_cold during the release
-xgn rg low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA at slow_cold
+* start-up bypass from VIN to VOUT while VOUT is low
+* The doubler's switch drivers run from VOUT, so the pump only starts once VOUT is near VIN.
+* The bypass gate is driven from VOUT, so it rises with VOUT and shuts the bypass with no
+* reverse current once VOUT passes the trip of low.
+xbyp bg low vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bypass gate to VOUT once low falls
+xbyn bg low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bypass on while low is up
+xbys vout bg vin vout sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 60 uA from VIN at VOUT 0.3 V, tt
 
-xrel rm rg vboost vboost sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 35 kohm when on at slow_cold
-xrel2 rs rg rm vboost sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, so the leakage of xrel goes to xrk
+* start-up release toward vlift, which is up before the ring runs
+* While low is at VIN the pull-up sees only vlift minus VIN and loses to xgn;
+* once low falls it sees the whole of vlift and opens the release at once.
+xgp rg low vlift vlift sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 nA at slow_cold during the release
+xgn rg low rgs gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA at slow_cold
+xge rgs en gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no release while EN is low
+xgs rg en vlift vlift sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the release off in sleep, when vlift may still be up
+
+xrel rm rg vlift vlift sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, because vlift is only VIN
+xrel2 rs rg rm vlift sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stacked, so the leakage of xrel goes to xrk
 xrk rm rg gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drains the leakage of xrel once the release has ended
 xrs rs tap gnd sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ 20 kohm, the rate is set by the compensation behind the tap
 xcomp vctrl tap enb gnd ota_comp

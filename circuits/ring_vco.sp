@@ -10,7 +10,7 @@ xrf top in_twin vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 xout vring in top vring sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends rail_half
 
-.subckt ring_vco vin en vctrl vssg_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 gnd
+.subckt ring_vco vin en vctrl vssg_ring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 gnd
 
 * stages, closed straight: five inversions in each half
 xs0 vin vring vctrl vssg_ring r4p r4n r0p r0n ph0 ph5 gnd ring_stage

@@ -126,7 +126,8 @@ def devices(circuits, name, nets, prefix="", overrides=None):
         mapped = [local.get(node, prefix + node) for node in nodes]
         values = {key: evaluate(value, scope) for key, value in params.items()}
         if model.startswith("sky130_fd_pr__"):
-            found.append((prefix + instance, mapped, model, values))
+            copies = int(values.pop("m", 1))
+            found += [(prefix + instance + (f"_{k}" if copies > 1 else ""), mapped, model, values) for k in range(copies)]
         elif model in circuits:
             found += devices(circuits, model, mapped, prefix + instance + ".", values)
         else:

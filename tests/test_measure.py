@@ -38,7 +38,7 @@ def regulation_data(tmp_path, ripple=0.010, frequency=10e6, vout=0.7):
         "v(harv)": [0.5] * len(time),
         "i(vharv)": [-100e-6] * len(time),
         "i(vsink)": [30e-6] * len(time),
-        "v(xdut.clk_a)": square(time, frequency, 0.0, 0.85),
+        "v(xdut.ph_a)": square(time, frequency, 0.0, 0.85),
         "v(psettle)": [1e-6] * len(time),
     }
     return write(tmp_path / "regulation.dat", columns)
@@ -93,7 +93,7 @@ def startup_data(tmp_path, rise_at=3e-6, final=0.7, peak=0.0, enable_at=0.5e-6):
         "v(harv)": [0.4] * len(time),
         "v(xdut.vctrl)": [0.01] * len(time),
         "v(xdut.vssg_sense)": [0.001] * len(time),
-        "v(xdut.xgate.vboost)": [0.8 if moment > enable_at + 0.5e-6 else 0.0 for moment in time],
+        "v(xdut.vboost)": [0.8 if moment > enable_at + 0.5e-6 else 0.0 for moment in time],
     }
     return write(tmp_path / "startup.dat", columns)
 
@@ -175,8 +175,8 @@ def sleep_data(tmp_path, gate_off, ring_off):
         "v(en)": [0.6 if moment < 2e-6 else 0.0 for moment in time],
         "v(harv)": [0.6] * len(time),
         "i(vharv)": [-50e-6 if moment < 2e-6 else -0.4e-6 for moment in time],
-        "v(xdut.xgate.vboost)": [1.1 if moment < 2e-6 + gate_off else 0.0 for moment in time],
-        "v(xdut.clk_a)": [v if moment < 2e-6 + ring_off else 0.0 for moment, v in zip(time, square(time, 20e6, 0.0, 1.0))],
+        "v(xdut.vboost)": [1.1 if moment < 2e-6 + gate_off else 0.0 for moment in time],
+        "v(xdut.ph_a)": [v if moment < 2e-6 + ring_off else 0.0 for moment, v in zip(time, square(time, 20e6, 0.0, 1.0))],
     }
     return write(tmp_path / "sleep.dat", columns)
 
@@ -238,7 +238,7 @@ def restart_data(tmp_path, restart_delay):
         "v(harv)": [0.4] * len(time),
         "v(xdut.vctrl)": [0.0 if moment < 20e-6 else 0.02 for moment in time],
         "v(xdut.vssg_sense)": [0.001] * len(time),
-        "v(xdut.xgate.vboost)": [0.8] * len(time),
+        "v(xdut.vboost)": [0.8] * len(time),
     }
     return write(tmp_path / "restart.dat", columns)
 
