@@ -49,7 +49,7 @@ ring doubler ota power_gate divider:
 
 # Run the pump core alone at one corner, extracted
 pump: layout
-	signoff sim signoff/pump_core.toml pump --corner $(CORNER)
+	signoff sim signoff/pump_core.toml doubler --corner $(CORNER)
 
 # Run the long mismatch sweep of start-up at slow_cold (300 samples, hours on 8 cores)
 mismatch: layout

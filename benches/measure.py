@@ -131,7 +131,7 @@ def regulation(data):
     vout, vin, supply = column(data, "v(vout)"), column(data, "v(vin)"), column(data, "v(harv)")
     source, sink = column(data, "i(vharv)"), column(data, "i(vsink)")
     settle = column(data, "v(psettle)")[0]
-    start, stop, frequency = ten_periods(time, column(data, "v(xdut.ph_a)"), supply[-1] / 2, settle)
+    start, stop, frequency = ten_periods(time, column(data, "v(xdut.clk_a)"), supply[-1] / 2, settle)
     power_in = mean(time, [-volts * amps for volts, amps in zip(vin, source)], start, stop)
     power_out = mean(time, [volts * amps for volts, amps in zip(vout, sink)], start, stop)
     if power_in <= 0:
@@ -151,7 +151,7 @@ def regulation(data):
 def startup(data):
     time, vout = column(data, "time"), column(data, "v(vout)")
     supply, vctrl = column(data, "v(harv)"), column(data, "v(xdut.vctrl)")
-    sense, boost = column(data, "v(xdut.vssg_sense)"), column(data, "v(xdut.vboost)")
+    sense, boost = column(data, "v(xdut.vssg_sense)"), column(data, "v(xdut.xgate.vboost)")
     enable = first_rise(time, column(data, "v(en)"), supply[-1] / 2, "EN")
     end = time[-1]
     final = mean(time, vout, end - 1e-6, end)
@@ -205,7 +205,7 @@ def loadstep(data):
 
 def sleep(data):
     time, supply = column(data, "time"), column(data, "v(harv)")
-    source, boost, clock = column(data, "i(vharv)"), column(data, "v(xdut.vboost)"), column(data, "v(xdut.ph_a)")
+    source, boost, clock = column(data, "i(vharv)"), column(data, "v(xdut.xgate.vboost)"), column(data, "v(xdut.clk_a)")
     level = supply[-1] / 2
     off = first_fall(time, column(data, "v(en)"), level, "EN")
     end = time[-1]
@@ -260,42 +260,28 @@ def ring(data):
     return figures
 
 
-def asserted(samples, high):
-    """The samples within a tenth of their swing of the asserted level (the highest, or else the lowest)."""
-    values = [value for value, _ in samples]
-    low_level, high_level = min(values), max(values)
-    margin = 0.1 * (high_level - low_level)
-    if high:
-        return [figure for value, figure in samples if value >= high_level - margin]
-    return [figure for value, figure in samples if value <= low_level + margin]
-
-
 def doubler(data):
-    time, segment = column(data, "time"), column(data, "v(seg)")
-    supply, output = column(data, "v(vin)"), column(data, "v(vout)")
+    time, supply, segment = column(data, "time"), column(data, "v(harv)"), column(data, "v(pseg)")
+    source = column(data, "i(vload)")
     figures = {}
+    for index, name in enumerate(["iout_06_ua", "iout_07_ua", "iout_07_vc005_ua"]):
+        inside = [moment for moment, value in zip(time, segment) if abs(value - index) < 0.01]
+        if not inside:
+            raise MeasureError(f"step {index} is missing")
+        figures[name] = mean(time, source, inside[-1] - 1e-6, inside[-1]) * 1e6
 
-    # least drive and largest reverse bias of each switch while its gate is asserted
-    for name, segments in (("", (1, 2)), ("_slow", (3,))):
-        drive_in, drive_out, reverse_in, reverse_out = [], [], [], []
-        for number in segments:
-            inside = [index for index, value in enumerate(segment) if abs(value - number) < 0.01]
-            if len(inside) < 10:
-                raise MeasureError(f"segment {number} is missing")
-            for side in "ab":
-                top = column(data, f"v(xdut.top_{side})")
-                kick, gate = column(data, f"v(xdut.kick_{side})"), column(data, f"v(xdut.gate_in_{side})")
-                on = asserted([(kick[index], index) for index in inside], high=True)
-                drive_in += [gate[index] - supply[index] for index in on]
-                reverse_in += [top[index] - supply[index] for index in on]
-                gate = column(data, f"v(xdut.gate_out_{side})")
-                on = asserted([(gate[index], index) for index in inside], high=False)
-                drive_out += [output[index] - gate[index] for index in on]
-                reverse_out += [output[index] - top[index] for index in on]
-        figures[f"drive_in{name}_v"] = min(drive_in)
-        figures[f"drive_out{name}_v"] = min(drive_out)
-        figures[f"reverse_in{name}_mv"] = 1000 * max(reverse_in)
-        figures[f"reverse_out{name}_mv"] = 1000 * max(reverse_out)
+    # least switch drive during conduction in doubler 0 at 0.7 V, full speed
+    plate, other = column(data, "v(xp.ph0)"), column(data, "v(xp.ph5)")
+    top, gate = column(data, "v(xp.xd0.ta)"), column(data, "v(xp.xd0.gb)")
+    inside = [moment for moment, value in zip(time, segment) if abs(value - 1) < 0.01]
+    start, stop = (inside[0] + inside[-1]) / 2, inside[-1]
+    swing = extreme(time, plate, start, stop, max)
+    charging = [g - t for moment, p, g, t in zip(time, plate, gate, top) if start <= moment <= stop and p < 0.05 * supply[-1]]
+    pumping = [t - o for moment, p, o, t in zip(time, plate, other, top) if start <= moment <= stop and p > 0.9 * swing]
+    if not charging or not pumping:
+        raise MeasureError("doubler 0 shows no charge or pump phase")
+    figures["vgs_input_min"] = min(charging)
+    figures["vsg_output_min"] = min(pumping)
     return figures
 
 

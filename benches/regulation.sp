@@ -23,7 +23,7 @@ xdut vin vout en vref 0 wacor
 * settling time for the measurement
 vsettle psettle 0 {tsettle}
 
-.save v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.ph_a) v(psettle)
+.save v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.clk_a) v(psettle)
 * Start discharged, skipping the operating point, which can run away in the
 * xhigh_po resistors while the sense ground floats.
 .tran 1n {tstop} uic
@@ -33,6 +33,6 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata regulation.dat v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.ph_a) v(psettle)
+wrdata regulation.dat v(vout) v(vin) v(harv) i(vharv) i(vsink) v(xdut.clk_a) v(psettle)
 .endc
 .end

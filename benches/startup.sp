@@ -20,7 +20,7 @@ bload sink 0 i={iload}*min(1, max(v(vout), 0)/0.1)
 
 xdut vin vout en vref 0 wacor
 
-.save v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.vboost)
+.save v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.xgate.vboost)
 * Start discharged, skipping the operating point, which can run away in the
 * xhigh_po resistors while the sense ground floats.
 .tran 2n {tstop} uic
@@ -30,6 +30,6 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata startup.dat v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.vboost)
+wrdata startup.dat v(vout) v(en) v(harv) v(xdut.vctrl) v(xdut.vssg_sense) v(xdut.xgate.vboost)
 .endc
 .end

@@ -1,34 +1,49 @@
-* Ring stage with bootstrapped phase buffer
+* Bootstrapped differential ring stage
+.subckt ring_stage vin vctrl vssg_ring vssg_drive in_p in_n out_p out_n drv_p drv_n gnd
 
-* frequency half, a plain inverter on the boosted ring rail
-.subckt ring_half vring in out out_twin foot gnd
-xpu out in vring vring sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so that its leakage at fast_hot stays below a starved footer
-xpd out in foot gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the pull-up through the footer at full speed
-xcc out out_twin foot gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cross-coupling, on the footer and weaker than the pull-down
-.ends ring_half
+* frequency sub-inverter, p half
+xhfp hfp vctrl vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ frequency header, starved by VCTRL
+xpfp afp in_p hfp vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ front pull-up, sees only VSG = VIN
+xafp afp in_n hfp gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boosted-gate assist for the start of the rise
+xnfp afp in_p vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bottom-plate pull-down
+xbfp tfp afp sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 3 times the ring node load
+xcfp hfp tfn tfp gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ recharges the top from the header, gate from the boosted twin
+xqfp tfp out_p hfp tfp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up refill, off once the output follows the top
+xufp out_p in_p tfp tfp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-up from the boosted top
+xdfp out_p in_p vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boosted gate pull-down
+xkfp out_p out_n vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupling, half the pull-down
 
-* buffer half, an inverter bootstrapped from VIN
-.subckt buffer_half vin in in_twin out top top_twin vssg gnd wp=1 wn=1 wo=2 wd=1 cb=6
-xpb base in vin vin sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xab vin in_twin base gnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb base in vssg gnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xcb top base sky130_fd_pr__cap_mim_m3_1 w={cb} l={cb}
-xrf vin top_twin top gnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xrq top out vin vin sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpo out in top top sky130_fd_pr__pfet_01v8_lvt w={wo} l=0.35 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
-xno out in vssg gnd sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.35 ad={0.29*wd} as={0.29*wd} pd={2*wd+0.58} ps={2*wd+0.58}
-.ends buffer_half
+* frequency sub-inverter, n half
+xhfn hfn vctrl vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches p half
+xpfn afn in_n hfn vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches p half
+xafn afn in_p hfn gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches p half
+xnfn afn in_n vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches p half
+xbfn tfn afn sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ matches p half
+xcfn hfn tfp tfn gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches p half
+xqfn tfn out_n hfn tfn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches p half
+xufn out_n in_n tfn tfn sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches p half
+xdfn out_n in_n vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches p half
+xkfn out_n out_p vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches p half
 
-.subckt ring_stage vin vring vctrl vssg_ring in_p in_n out_p out_n ph_p ph_n gnd
+* drive sub-inverter, p half
+xhdp hdp vctrl vin vin sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ drive header, four times the frequency header
+xpdp adp in_p hdp vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lifts the bootstrap bottom plate
+xadp adp in_n hdp gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted-gate assist
+xndp adp in_p vssg_drive gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ boosted gate pull-down
+xbdp tdp adp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, about 3 times the flying capacitor
+xcdp hdp tdn tdp gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ refills the bootstrap charge within a half period
+xqdp tdp drv_p hdp tdp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ start-up refill, off once the output follows the top
+xudp drv_p in_p tdp tdp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ passes the transfer current from the boosted top
+xddp drv_p in_p vssg_drive gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast falling edge for break-before-make
 
-* frequency pair and its footer
-xfp vring in_p out_p out_n foot gnd ring_half
-xfn vring in_n out_n out_p foot gnd ring_half
-xft foot vctrl vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA at VCTRL 0.6 V, slow_cold, 0.1 nA at 0.1 V, fast_hot
-
-* two bootstrapped buffer steps to the phases
-xap vin out_p out_n mid_p tap tan vssg_ring gnd buffer_half wp=1 wn=1 wo=2 wd=1 cb=6
-xan vin out_n out_p mid_n tan tap vssg_ring gnd buffer_half wp=1 wn=1 wo=2 wd=1 cb=6
-xbp vin mid_p mid_n ph_p tbp tbn vssg_ring gnd buffer_half wp=8 wn=6 wo=12 wd=6 cb=20
-xbn vin mid_n mid_p ph_n tbn tbp vssg_ring gnd buffer_half wp=8 wn=6 wo=12 wd=6 cb=20
+* drive sub-inverter, n half
+xhdn hdn vctrl vin vin sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches p half
+xpdn adn in_n hdn vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches p half
+xadn adn in_p hdn gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches p half
+xndn adn in_n vssg_drive gnd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches p half
+xbdn tdn adn sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ matches p half
+xcdn hdn tdp tdn gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches p half
+xqdn tdn drv_n hdn tdn sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches p half
+xudn drv_n in_n tdn tdn sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches p half
+xddn drv_n in_n vssg_drive gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches p half
 .ends ring_stage

@@ -38,7 +38,7 @@ def regulation_data(tmp_path, ripple=0.010, frequency=10e6, vout=0.7):
         "v(harv)": [0.5] * len(time),
         "i(vharv)": [-100e-6] * len(time),
         "i(vsink)": [30e-6] * len(time),
-        "v(xdut.ph_a)": square(time, frequency, 0.0, 0.85),
+        "v(xdut.clk_a)": square(time, frequency, 0.0, 0.85),
         "v(psettle)": [1e-6] * len(time),
     }
     return write(tmp_path / "regulation.dat", columns)
@@ -93,7 +93,7 @@ def startup_data(tmp_path, rise_at=3e-6, final=0.7, peak=0.0, enable_at=0.5e-6):
         "v(harv)": [0.4] * len(time),
         "v(xdut.vctrl)": [0.01] * len(time),
         "v(xdut.vssg_sense)": [0.001] * len(time),
-        "v(xdut.vboost)": [0.8 if moment > enable_at + 0.5e-6 else 0.0 for moment in time],
+        "v(xdut.xgate.vboost)": [0.8 if moment > enable_at + 0.5e-6 else 0.0 for moment in time],
     }
     return write(tmp_path / "startup.dat", columns)
 
@@ -175,8 +175,8 @@ def sleep_data(tmp_path, gate_off, ring_off):
         "v(en)": [0.6 if moment < 2e-6 else 0.0 for moment in time],
         "v(harv)": [0.6] * len(time),
         "i(vharv)": [-50e-6 if moment < 2e-6 else -0.4e-6 for moment in time],
-        "v(xdut.vboost)": [1.1 if moment < 2e-6 + gate_off else 0.0 for moment in time],
-        "v(xdut.ph_a)": [v if moment < 2e-6 + ring_off else 0.0 for moment, v in zip(time, square(time, 20e6, 0.0, 1.0))],
+        "v(xdut.xgate.vboost)": [1.1 if moment < 2e-6 + gate_off else 0.0 for moment in time],
+        "v(xdut.clk_a)": [v if moment < 2e-6 + ring_off else 0.0 for moment, v in zip(time, square(time, 20e6, 0.0, 1.0))],
     }
     return write(tmp_path / "sleep.dat", columns)
 
@@ -238,7 +238,7 @@ def restart_data(tmp_path, restart_delay):
         "v(harv)": [0.4] * len(time),
         "v(xdut.vctrl)": [0.0 if moment < 20e-6 else 0.02 for moment in time],
         "v(xdut.vssg_sense)": [0.001] * len(time),
-        "v(xdut.vboost)": [0.8] * len(time),
+        "v(xdut.xgate.vboost)": [0.8] * len(time),
     }
     return write(tmp_path / "restart.dat", columns)
 
@@ -289,61 +289,33 @@ def test_ring_swapped_phases_show(tmp_path):
     assert figures["phase_error_pct"] == pytest.approx(10.0, abs=1.5)
 
 
-def doubler_data(tmp_path, gates=(1.00, 1.05), tops=(0.38, 0.41), outputs=(0.72, 0.69), drop=None):
-    """Segments 1 to 3 of a doubler run: each side's input gate, kick, output gate and top while asserted."""
-    time = grid(3e-6, 1e-9)
+def doubler_data(tmp_path):
+    time = grid(9e-6, 1e-9)
     period = 100e-9
-    segment = [1.0 if moment < 1e-6 else 2.0 if moment < 2e-6 else 3.0 for moment in time]
-    first = [(moment / period) % 1 < 0.5 for moment in time]
-    columns = {"time": time, "v(seg)": segment, "v(vin)": [0.4] * len(time), "v(vout)": [0.7] * len(time)}
-    for side, low_half in (("a", False), ("b", True)):
-        index = 0 if side == "a" else 1
-        input_on = [half == low_half for half in first]
-        columns[f"v(xdut.kick_{side})"] = [0.7 if on else 0.0 for on in input_on]
-        columns[f"v(xdut.gate_in_{side})"] = [gates[index] if on else 0.4 for on in input_on]
-        columns[f"v(xdut.gate_out_{side})"] = [0.7 if on else 0.0 for on in input_on]
-        columns[f"v(xdut.top_{side})"] = [tops[index] if on else outputs[index] for on in input_on]
-    if drop:
-        del columns[drop]
+    segment = [0.0 if moment < 3e-6 else 1.0 if moment < 6e-6 else 2.0 for moment in time]
+    plate = [0.7 if (moment / period) % 1 < 0.5 else 0.0 for moment in time]
+    other = [0.7 - value for value in plate]
+    columns = {
+        "time": time,
+        "v(harv)": [0.4] * len(time),
+        "v(pseg)": segment,
+        "i(vload)": [40e-6 if value == 0 else 30e-6 if value == 1 else 20e-6 for value in segment],
+        "v(xp.ph0)": plate,
+        "v(xp.ph5)": other,
+        "v(xp.xd0.ta)": [0.75 if value > 0.35 else 0.38 for value in plate],
+        "v(xp.xd0.gb)": [1.0 if value < 0.35 else 0.4 for value in plate],
+    }
     return write(tmp_path / "doubler.dat", columns)
 
 
 def test_doubler_known_answer(tmp_path):
-    print("doubler: input drive 0.6 V, output drive 0.7 V, reverse bias 10 mV on each side's worst switch")
+    print("doubler: 40, 30 and 20 uA, gate drives 0.62 V in and 0.75 V out")
     figures = measure.doubler(measure.read(doubler_data(tmp_path)))
-    for name in ("", "_slow"):
-        assert figures[f"drive_in{name}_v"] == pytest.approx(0.60, abs=1e-6)
-        assert figures[f"drive_out{name}_v"] == pytest.approx(0.70, abs=1e-6)
-        assert figures[f"reverse_in{name}_mv"] == pytest.approx(10.0, abs=1e-3)
-        assert figures[f"reverse_out{name}_mv"] == pytest.approx(10.0, abs=1e-3)
-
-
-def test_doubler_worst_side_in_both_orders(tmp_path):
-    print("doubler: the weaker side is found whether it is a or b")
-    swapped = measure.doubler(measure.read(doubler_data(tmp_path, gates=(1.05, 1.00), tops=(0.41, 0.38), outputs=(0.69, 0.72))))
-    assert swapped["drive_in_v"] == pytest.approx(0.60, abs=1e-6)
-    assert swapped["reverse_in_mv"] == pytest.approx(10.0, abs=1e-3)
-    assert swapped["reverse_out_mv"] == pytest.approx(10.0, abs=1e-3)
-
-
-def test_doubler_missing_gate_fails(tmp_path):
-    print("doubler: a run without one side's kick must fail")
-    with pytest.raises(measure.MeasureError):
-        measure.doubler(measure.read(doubler_data(tmp_path, drop="v(xdut.kick_b)")))
-
-
-def test_doubler_missing_segment_fails(tmp_path):
-    print("doubler: a run cut short before the throttled segment must fail")
-    data = measure.read(doubler_data(tmp_path))
-    data["v(seg)"] = [min(value, 2.0) for value in data["v(seg)"]]
-    with pytest.raises(measure.MeasureError):
-        measure.doubler(data)
-
-
-def test_doubler_garbled_file_fails():
-    print("doubler: a garbled file must fail")
-    with pytest.raises(measure.MeasureError):
-        measure.doubler(measure.read(CASES / "garbled.dat"))
+    assert figures["iout_06_ua"] == pytest.approx(40.0)
+    assert figures["iout_07_ua"] == pytest.approx(30.0)
+    assert figures["iout_07_vc005_ua"] == pytest.approx(20.0)
+    assert figures["vgs_input_min"] == pytest.approx(0.62)
+    assert figures["vsg_output_min"] == pytest.approx(0.75)
 
 
 def test_ring_late_last_phase_is_taken_modulo_the_period(tmp_path):
