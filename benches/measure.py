@@ -270,18 +270,11 @@ def doubler(data):
             raise MeasureError(f"step {index} is missing")
         figures[name] = mean(time, source, inside[-1] - 1e-6, inside[-1]) * 1e6
 
-    # least switch drive during conduction in doubler 0 at 0.7 V, full speed
-    plate, other = column(data, "v(xp.ph0)"), column(data, "v(xp.ph5)")
-    top, gate = column(data, "v(xp.xd0.ta)"), column(data, "v(xp.xd0.gb)")
+    # plate swing of doubler 0 at 0.7 V, full speed, as a ratio to VIN
+    plate = column(data, "v(xp.ph0)")
     inside = [moment for moment, value in zip(time, segment) if abs(value - 1) < 0.01]
     start, stop = (inside[0] + inside[-1]) / 2, inside[-1]
-    swing = extreme(time, plate, start, stop, max)
-    charging = [g - t for moment, p, g, t in zip(time, plate, gate, top) if start <= moment <= stop and p < 0.05 * supply[-1]]
-    pumping = [t - o for moment, p, o, t in zip(time, plate, other, top) if start <= moment <= stop and p > 0.9 * swing]
-    if not charging or not pumping:
-        raise MeasureError("doubler 0 shows no charge or pump phase")
-    figures["vgs_input_min"] = min(charging)
-    figures["vsg_output_min"] = min(pumping)
+    figures["plate_swing_ratio"] = (extreme(time, plate, start, stop, max) - extreme(time, plate, start, stop, min)) / supply[-1]
     return figures
 
 

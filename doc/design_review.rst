@@ -113,3 +113,43 @@ Second review
      - Risks model_agreement
      - The model bench must print the absolute difference and be tested with the model above and below the transistors.
      - Not built yet; the rule stands in the model_agreement row of the pending list.
+
+Third review
+------------
+
+The revised plan brought five more findings. The second design round answered each of them in its blocks, but the circuit built from those blocks did not regulate at tt, so the landed design is still the first cut and each finding below is open on it. The second-round figures come from its block benches (``signoff sim signoff/wacor.toml BENCH --corner CORNER`` on the circuits of commit ff3cfc0) and from scratch ring decks; they are kept for the next round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R14
+     - Switches gated by the complementary plate conduct backwards while the plates ramp, which cuts the delivered charge to about a third.
+     - Blocks efficiency, risks regulation_low
+     - Switch gates from fast, boosted ring-side phases timed apart from the plates.
+     - ``doubler`` bench of the second round prints the charge delivered and returned per cycle. Full speed, slow_cold, 0.4 V: 2.97 pC delivered, 0.020 pC returned. Plates ramped (VCTRL 0.3 V): 3.24 and 0.83 pC at slow_cold, 5.40 and 5.40 pC at tt, 0.45 V, so the ramped case still returns charge at tt. Not adopted; the first-cut doubler keeps the hazard, and the efficiency row is open.
+   * - R15
+     - A pfet header on VIN cannot starve the ring at fast_hot, 0.6 V, no load.
+     - Blocks regulation_high at fast_hot
+     - nfet footers on VCTRL, high VCTRL for full speed.
+     - Second-round ring decks: the footer ring stopped at VCTRL 0.15 V at fast_hot and ran at 16 MHz at 0.6 V. Not adopted; regulation_high at fast_hot, 0.6 V, no load is read in the CI run on the first cut.
+   * - R16
+     - A reference ramp cannot bound the start-up overshoot at fast_hot.
+     - Blocks startup_overshoot
+     - VCTRL released upward from ground at a bounded rate.
+     - Second-round ``ota`` bench: release of 0.21 V/us (tt), 0.13 V/us (slow_cold) and 0.17 V/us (fast_hot). Not adopted; startup_overshoot is read in the CI run on the first cut.
+   * - R17
+     - With headers, full speed needs VCTRL near 0.06 V, which the OTA cannot reach.
+     - Blocks startup, regulation_low
+     - Footers put full speed at high VCTRL, inside the OTA's range.
+     - Second-round ``ota`` bench: VCTRL from 0.7 mV to 0.699 V with 50 mV of error, and a gain of 216 to 879 over VCTRL 0.15 to 0.6 V at the three corners. In a 10-sample mismatch run at tt, 4 samples latched. Not adopted.
+   * - R18
+     - The bootstrap's charge share sets the phase swing, and a swing of 1.5 times VIN gives about 22 uA at slow_cold.
+     - Blocks regulation_low, startup at slow_cold
+     - Bootstrap capacitor of about six times the flying capacitor, pump budget at the swing obtained.
+     - Second-round ``doubler`` bench: plate swing of 1.78 to 1.84 times VIN at slow_cold and 1.41 to 1.50 at fast_hot, full speed, with 51.5 uA into 0.6 V and 44.3 uA into 0.7 V at slow_cold from ideal phases. Not adopted. On the first cut the ``ring`` bench prints the drive swing ratio.

@@ -70,6 +70,35 @@ Sink boost tripped near balance
 
 The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillates. Both detectors must be referred to the actual tail current, which is open.
 
+Second design round, not adopted
+================================
+
+A second round rebuilt the ring, the doubler, the OTA and the power gate to start and regulate at 0.4 V at slow_cold, where the first cut does not start. Each block met most of its own targets in its block bench at tt and fast_hot, but the circuit built from them did not regulate at tt: VOUT rose to 0.06 V in 20 us at 0.5 V, 30 uA (hand-run startup deck, tt). The first-cut circuits were therefore kept, and the second-round circuits stay in the history (commit ff3cfc0). The entries below are the failures of that round.
+
+Ring with per-stage bootstrap stalled at slow_cold
+--------------------------------------------------
+
+A stage with a bootstrap capacitor on each half, refilled from the other half, ran boosted only once every node was boosted. From the start of EN at slow_cold, 0.4 V, every edge that waits on an unboosted nfet gate took about a microsecond, the cross-coupling held one half low against an unboosted pull-up, and the ring crawled with periods of 1 to 3 us (scratch ring decks, slow_cold, VCTRL 0.6 V). Three starts were tried: a sleep pattern of held nodes with armed bootstrap plates, a kick that pulls one node low through a pulse from EN, and a kick that lifts one node through a capacitor on EN. The holds that arm the plates leave a pfet_01v8_lvt of L 0.35 um with VIN across it in sleep, which leaks about 0.1 uA/um at fast_hot. None of them gave a boosted ring within 2 us.
+
+Ring with capacitively lifted pull-down gates stayed slow
+--------------------------------------------------------
+
+Each pull-down gate was coupled to its input through a capacitor and restored through an nfet gated by the other input, so that the gate would swing about VIN above a bias near a threshold. At slow_cold the restoring device passes only a few nA, the bias never rose above 0.16 V in 4 us, and the ring ran with a period of 3 us (scratch ring deck, slow_cold, 0.4 V). Forward body bias of the ring nfets was checked in a device bench instead: a body at 0.4 V makes the nfet 13 times stronger at slow_cold, but a body at 0.6 V at fast_hot forward-biases each junction by 0.88 uA per device, so it was not used.
+
+Ring on a self-boosted rail fell back to VIN at slow_cold
+---------------------------------------------------------
+
+A plain differential ring on its own rail, precharged to VIN in sleep, lifted by a capacitor on EN and held up by a booster clocked from the middle stage, ran at 10 MHz at tt and 16 MHz at fast_hot (VCTRL 0.6 V) with bootstrapped buffers giving phases of 1.67 times VIN. At slow_cold the lift took the rail to 0.66 V, but the unboosted ring drew more charge per period than the booster returned, and the rail fell to 0.47 V with the ring near 1 MHz (scratch ring decks). Ring pfets of L 0.35 um leaked as much as a starved footer passes at fast_hot and kept the nodes near the rail. They were lengthened to 1 um, which fixed it.
+
+Second-round circuit did not start at tt
+----------------------------------------
+
+Three faults stopped the integrated second round at tt, 0.5 V, 30 uA (hand-run startup decks):
+
+1. The OTA's start-up release pulled VCTRL toward the power gate's boosted gate, which the booster raises only once the ring runs, and the ring runs only once VCTRL is up. Feeding the release from VIN broke the loop, but with VIN as its target the release moved VCTRL at 0.03 V/us until its pfets were widened four times (0.1 V/us).
+2. The doubler's switch drivers and kick rail run from VOUT and from the flying tops. With VOUT held near ground by the sink, the output switches stayed on, the tops followed VOUT, and the input switches were never kicked, so the five doublers gave about 20 uA into 0.05 V.
+3. A bypass pfet from VIN to VOUT, on while VOUT is below the OTA's low-supply trip, lifted VOUT to 0.3 to 0.48 V, where the pump still did not take over.
+
 OTA output conductance near the rails
 -------------------------------------
 

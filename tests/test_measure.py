@@ -302,20 +302,17 @@ def doubler_data(tmp_path):
         "i(vload)": [40e-6 if value == 0 else 30e-6 if value == 1 else 20e-6 for value in segment],
         "v(xp.ph0)": plate,
         "v(xp.ph5)": other,
-        "v(xp.xd0.ta)": [0.75 if value > 0.35 else 0.38 for value in plate],
-        "v(xp.xd0.gb)": [1.0 if value < 0.35 else 0.4 for value in plate],
     }
     return write(tmp_path / "doubler.dat", columns)
 
 
 def test_doubler_known_answer(tmp_path):
-    print("doubler: 40, 30 and 20 uA, gate drives 0.62 V in and 0.75 V out")
+    print("doubler: 40, 30 and 20 uA, plate swing 0.7 V on 0.4 V")
     figures = measure.doubler(measure.read(doubler_data(tmp_path)))
     assert figures["iout_06_ua"] == pytest.approx(40.0)
     assert figures["iout_07_ua"] == pytest.approx(30.0)
     assert figures["iout_07_vc005_ua"] == pytest.approx(20.0)
-    assert figures["vgs_input_min"] == pytest.approx(0.62)
-    assert figures["vsg_output_min"] == pytest.approx(0.75)
+    assert figures["plate_swing_ratio"] == pytest.approx(1.75)
 
 
 def test_ring_late_last_phase_is_taken_modulo_the_period(tmp_path):

@@ -18,7 +18,9 @@ WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process
   EN ──► power_gate (EN-level leg, boosted legs, booster) ──► GND
 ```
 
-This is a first cut at schematic level. The whole circuit regulates at the typical corner, and every row of the specification has its bench. Most rows are still missed, and each miss is listed, with its measured figure, in `signoff/pending`.
+The circuits are the first cut at schematic level, and pump_core (the ring VCO and the five doublers) is drawn by a klayout.db script and simulated from its extraction. The whole circuit regulates at the typical corner. At 0.4 V the ring does not start, so start-up, mismatch, restart and the low-input rows are missed. Each miss is listed, with its measured figure, in `signoff/pending`. A second design round for start-up at 0.4 V was built block by block but did not regulate when put together, so it was not adopted (see `doc/failures.rst`).
+
+![pump_core layout](doc/pump_core.png)
 
 ## Results
 
@@ -46,6 +48,10 @@ The table holds the worst figure of each row over the corners, copied from spec/
 
 The no-load input current is met only because, at tt, 0.5 V and no load, the ring latched after the start-up overshoot and VOUT fell to 0.30 V (see doc/failures.rst). It is not a real pass.
 
+## Layout
+
+`layout/pump_core.py` reads `circuits/pump_core.sp` and draws each ring stage and each doubler as a cell: rows of devices under a channel of met2 tracks, one track a net, with the cell's MIM capacitors as arrays of equal cap_mim_m3_1 units on shared plates above them. The top level places three doublers above a channel of top-level tracks and the ring stages, with the enable and start-up devices, between the other two doublers below it. The ten phase tracks run the whole width of the core, so every phase carries the same wire. The doublers sit in rows on either side of that channel rather than at equal distance around the ring, which is listed in `signoff/pending`. The drawn core is 0.151 mm² (151,120 um², `signoff run signoff/pump_core.toml`), with no DRC error and an LVS match.
+
 ## Using it
 
 You need a machine with ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 and the project's sign-off command, `signoff`. `signoff` is a tool this project needs: it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -62,18 +68,18 @@ Run everything that CI runs (the unit tests of the measurement code, then `signo
 make test
 ```
 
-One block bench runs at one corner with `make ring CORNER=slow_cold` (also `doubler`, `ota`, `power_gate`, `divider`). `make mismatch` runs the 300-sample start-up sweep at slow_cold, which takes hours and was not run for this landing.
+One block bench runs at one corner with `make ring CORNER=slow_cold` (also `doubler`, `ota`, `power_gate`, `divider`). `make layout` draws pump_core into `build/gds/pump_core.gds`, `make layout-png` renders `doc/pump_core.png` from it with KLayout, and `make pump CORNER=slow_cold` runs the pump-current bench of `signoff/pump_core.toml` on the extracted core. `make crossed` runs each block bench once at six crossings of the specification's ranges (`signoff/crossed/wacor_crossed.toml`). `make mismatch` runs the 300-sample start-up sweep at slow_cold, which takes hours and was not run for this landing.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`. The leaf blocks are listed in `signoff/wacor.toml`; the benches include the levels above them.
+Each block is one hand-written SPICE subcircuit in `circuits/`. `signoff/wacor.toml` lists pump_core with its layout, so every whole-circuit bench runs on the extracted core, and lists the OTA, the divider and the power gate as schematics. `signoff/pump_core.toml` holds the drawn core alone: DRC, LVS, extraction, its pump-current row and the planted layout fault.
 
 | Block | Level | Ports |
 |---|---|---|
 | ring_stage | leaf | vin vctrl vssg_ring vssg_drive in_p in_n out_p out_n drv_p drv_n gnd |
 | ring_vco | parent | vin vctrl vssg_ring vssg_drive ph0 … ph9 clk_a clk_b gnd |
 | doubler | leaf | vin vout pa pb gnd |
-| pump_core | parent | vin vout vctrl vssg_ring vssg_drive clk_a clk_b gnd |
+| pump_core | drawn core | vin vout vctrl vssg_ring vssg_drive clk_a clk_b gnd |
 | ota | leaf | vout vfb vref vctrl vssg_sense vin en gnd |
 | divider | leaf | vout vfb vssg_sense gnd |
 | power_gate | leaf | en vin ph_a ph_b vssg_ring vssg_drive vssg_sense gnd |
@@ -87,8 +93,9 @@ The ports differ from the plan in three ways. Every block has a gnd port for its
 |---|---|
 | circuits/ | one subcircuit a file |
 | benches/ | plain ngspice decks, and `measure.py`, which turns the waveforms that a deck writes into its figures |
-| signoff/ | `wacor.toml`, the copied locked limits and the pending list |
+| signoff/ | `wacor.toml`, `pump_core.toml`, the copied locked limits, the pending list and `crossed/`, the crossed corners |
+| layout/ | `pump_core.py`, the klayout.db script that draws pump_core, and `pump_core_png.py`, which renders the committed picture |
 | doc/ | `design_review.rst` (the review table) and `failures.rst` (design failures met, with cause and fix) |
-| tests/ | unit tests of `measure.py`; `tests/cases/` holds their input files and the planted ring fault |
+| tests/ | unit tests of `measure.py`; `tests/cases/` holds their input files and the planted ring and layout faults |
 
 Build output goes under `build/` and is never committed.
