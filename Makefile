@@ -55,12 +55,19 @@ pump: layout
 mismatch: layout
 	signoff sim signoff/wacor.toml startup --corner slow_cold --at vdd=0.4 --at iload=30u --samples 300
 
-# Run each block's shortest bench once at the crossed corners
+# Run each block's shortest bench once at the crossed corners (make -j6 crossed runs the corners side by side)
 CROSSED := slow_cold_high fast_hot_low fast_hot_04 slow_cold_06 slow_hot fast_cold
-crossed:
-	@status=0; for corner in $(CROSSED); do for bench in ring doubler ota divider power_gate; do \
-	  signoff sim signoff/crossed/wacor_crossed.toml $$bench --corner $$corner || { echo "failed: $$bench at $$corner"; status=1; }; \
-	done; done; exit $$status
+CROSSED_BENCHES := ring doubler ota divider power_gate
+crossed: $(addprefix crossed-,$(CROSSED))
+	@cat $(addprefix build/crossed/,$(addsuffix .failed,$(CROSSED))) > build/crossed/failed.txt
+	@if [ -s build/crossed/failed.txt ]; then cat build/crossed/failed.txt; exit 1; fi
+
+crossed-%:
+	@mkdir -p build/crossed && : > build/crossed/$*.failed
+	@for bench in $(CROSSED_BENCHES); do \
+	  signoff sim signoff/crossed/wacor_crossed.toml $$bench --corner $* --out build/crossed/$*.$$bench \
+	    || echo "failed: $$bench at $*" >> build/crossed/$*.failed; \
+	done
 
 clean:
 	rm -rf build
