@@ -27,13 +27,18 @@ layout-png: build/gds/pump_core.gds
 # Run everything that CI runs
 test: check layout signoff
 
-# Run each configuration whole, printing its time and the open items
+# Run the configurations whole and side by side, each into its own log, then print the logs,
+# the time of each run and the open items
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/logs; echo "running $(CONFIGS) side by side, logs in build/logs"; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    echo "time of signoff run $$config: $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

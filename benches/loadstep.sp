@@ -1,12 +1,12 @@
 * Load step from 0 to 30 uA and back
 .include ../circuits/wacor.sp
-.param vdd=0.5 iload=30u vref=0.35 ten=5u
-.param ton=20u thold=22u
+.param vdd=0.5 iload=30u vref=0.35
+.param ton=15u thold=22u
 
-* harvester behind 20 ohm, enable once it has settled
+* harvester behind 20 ohm, enable following it
 vharv harv 0 pwl(0 0 1u {vdd})
 rharv harv vin 20
-ven enpin 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
+ven enpin 0 pwl(0 0 1u {vdd})
 ren enpin en 10k
 
 * reference behind its source impedance

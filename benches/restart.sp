@@ -1,12 +1,12 @@
 * Restart after a sleep
 .include ../circuits/wacor.sp
-.param vdd=0.4 iload=30u vref=0.35 ten=5u
-.param tfirst=20u tsleep=10u tstop={tfirst+tsleep+15u}
+.param vdd=0.4 iload=30u vref=0.35
+.param tfirst=15u tsleep=10u tstop={tfirst+tsleep+15u}
 
 * harvester behind 20 ohm, enable dropped for a sleep after the first start
 vharv harv 0 pwl(0 0 1u {vdd})
 rharv harv vin 20
-ven enpin 0 pwl(0 0 {ten} 0 {ten+100n} {vdd} {tfirst} {vdd} {tfirst+100n} 0 {tfirst+tsleep} 0 {tfirst+tsleep+100n} {vdd})
+ven enpin 0 pwl(0 0 1u {vdd} {tfirst} {vdd} {tfirst+100n} 0 {tfirst+tsleep} 0 {tfirst+tsleep+100n} {vdd})
 ren enpin en 10k
 
 * reference behind its source impedance

@@ -1,12 +1,12 @@
 * Sleep current after regulation
 .include ../circuits/wacor.sp
-.param vdd=0.6 iload=0 vref=0.35 ten=5u
-.param toff=17u tstop=35u
+.param vdd=0.6 iload=0 vref=0.35
+.param toff=12u tstop=30u
 
-* harvester behind 20 ohm, enable once it has settled
+* harvester behind 20 ohm, enable following it
 vharv harv 0 pwl(0 0 1u {vdd})
 rharv harv vin 20
-ven enpin 0 pwl(0 0 {ten} 0 {ten+100n} {vdd} {toff} {vdd} {toff+100n} 0)
+ven enpin 0 pwl(0 0 1u {vdd} {toff} {vdd} {toff+100n} 0)
 ren enpin en 10k
 
 * reference behind its source impedance

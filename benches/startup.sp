@@ -1,7 +1,7 @@
 * Start-up from enable
 .include ../circuits/wacor.sp
-.param vdd=0.4 iload=30u vref=0.35 ten=5u
-.param tstop=25u
+.param vdd=0.4 iload=30u vref=0.35 ten=3u
+.param tstop=23u
 
 * harvester behind 20 ohm, enable once it has settled
 vharv harv 0 pwl(0 0 1u {vdd})

@@ -153,3 +153,57 @@ The revised plan brought five more findings. The second design round answered ea
      - Blocks regulation_low, startup at slow_cold
      - Bootstrap capacitor of about six times the flying capacitor, pump budget at the swing obtained.
      - Second-round ``doubler`` bench: plate swing of 1.78 to 1.84 times VIN at slow_cold and 1.41 to 1.50 at fast_hot, full speed, with 51.5 uA into 0.6 V and 44.3 uA into 0.7 V at slow_cold from ideal phases. Not adopted. On the first cut the ``ring`` bench prints the drive swing ratio.
+
+Crossed corners
+---------------
+
+Each block bench was run once at six crossings of the specification's ranges (``make -j6 crossed``, configuration ``signoff/crossed/wacor_crossed.toml``, on the pump_core schematic). The locked corners stay tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - slow_cold_high (ss, 0.4 V, 0 C, res and cap high)
+     - fast_hot_low (ff, 0.6 V, 70 C, res and cap low)
+     - fast_hot_04 (ff, 0.4 V, 70 C)
+     - slow_cold_06 (ss, 0.6 V, 0 C)
+     - slow_hot (ss, 0.4 V, 70 C)
+     - fast_cold (ff, 0.6 V, 0 C)
+   * - ring
+     - no start
+     - 50.8 MHz at full speed
+     - ph6 never rises at full speed
+     - 9.6 MHz
+     - under two periods at full speed
+     - 42.7 MHz
+   * - doubler, into 0.7 V at full speed
+     - no output
+     - 143.8 uA
+     - no output
+     - 50.3 uA
+     - no output
+     - 173.9 uA
+   * - ota
+     - run voided, slew measures find no crossing
+     - voided
+     - voided
+     - voided
+     - voided
+     - voided
+   * - divider ratio
+     - 0.50005
+     - 0.50005
+     - 0.50005
+     - 0.50005
+     - 0.50005
+     - 0.50005
+   * - power_gate boosted gate
+     - 0.99 V
+     - 1.29 V
+     - 0.89 V
+     - 1.40 V
+     - 0.95 V
+     - 1.38 V
+
+Every failure at the crossings is one that the locked corners already show: the ring does not start at 0.4 V, and the ota bench's slew measures find no crossing. Both are listed in ``signoff/pending`` (crossed-04, crossed-ota-bench).

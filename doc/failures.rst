@@ -70,6 +70,16 @@ Sink boost tripped near balance
 
 The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillates. Both detectors must be referred to the actual tail current, which is open.
 
+Extracted pump core did not start at tt (open)
+----------------------------------------------
+
+The drawn pump_core passes DRC and LVS, but the whole circuit built on Magic's extraction of it, with the coupling capacitors moved to ground, stayed at 0.05 mV of output at tt, 0.5 V, 30 uA, where the schematic regulates at 0.690 V (hand-run regulation deck, tt). The run also took 6.5 minutes against 2.2 for the schematic. The cause is not traced yet, so the whole-circuit rows run on the pump_core schematic and the extracted core is simulated alone in its own configuration.
+
+Whole-circuit runs slowed without wire loads
+--------------------------------------------
+
+Once the estimated wire loads of ring_stage and doubler were taken out for the layout, the regulation run at tt, 0.5 V, 30 uA took 377 s instead of about 130 s, and the rows of a whole sign-off run took 24 minutes. A 5 fF shunt capacitor on every node (the ngspice option cshunt), set in the sign-off configuration, brought that run back to 133 s with the same output (0.6896 V against 0.6897 V).
+
 Second design round, not adopted
 ================================
 

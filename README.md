@@ -24,29 +24,9 @@ The circuits are the first cut at schematic level, and pump_core (the ring VCO a
 
 ## Results
 
-The table holds the worst figure of each row over the corners, copied from spec/table.md of the `signoff run signoff/wacor.toml` made on the landed circuits. Every figure is from the schematic, with estimated wire loads. Nothing is extracted yet.
+The table holds the worst figure of each row over the corners, copied from spec/table.md of the `signoff run signoff/wacor.toml` made by `.ci/run` on a clean clone of this landing. Every figure in it is from the schematic: the pump_core schematic carries no wire loads of its own, and every node of the circuit gets 5 fF as its estimated wire load. The extracted core is simulated alone in `signoff/pump_core.toml`, whose one row is given below the table.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output at 0.5 V input, 30 uA, typical corner | at least 0.665, at most 0.735 | 0.68923 | V | tt iload=30u vdd=0.5 | 0.68923 | 0.68923 | met on the schematic |
-| Output at 0.5 V input, 30 uA, every corner | at least 0.665, at most 0.735 | 0.046588 | V | slow_cold iload=30u vdd=0.5 | 0.046588 | 0.68923 | missed on the schematic |
-| Lowest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at least 0.665 | 5.8336e-06 | V | slow_cold iload=30u vdd=0.6 | 5.8336e-06 | 0.68838 | missed on the schematic |
-| Highest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at most 0.735 | 0.93254 | V | tt iload=30u vdd=0.6 | 4.8651e-05 | 0.93254 | missed on the schematic |
-| Enable to within 5% of final value, 0.4 V input, 30 uA | at most 10 | 19.496 | us | slow_cold iload=30u vdd=0.4 | 19.495 | 19.496 | missed on the schematic |
-| Starts and regulates in every mismatch sample, 0.4 V input, 30 uA, slow cold corner | at least 1 | 0 |  | slow_cold iload=30u vdd=0.4 sample 1 | 0 | 0 | missed on the schematic |
-| Output ripple at 30 uA, 0.4 to 0.6 V input | at most 15 | 589.63 | mV | tt iload=30u vdd=0.6 | 0.019733 | 589.63 | missed on the schematic |
-| Power efficiency at 0.45 V input, 30 uA | at least 40 | 2.9713e-05 | % | slow_cold iload=30u vdd=0.45 | 2.9713e-05 | 28.515 | missed on the schematic |
-| Input current with no load at 0.5 V, typical, 27 C | at most 20 | 1.0201 | uA | tt iload=0 vdd=0.5 | 1.0201 | 1.0201 | met on the schematic |
-| Input current with enable low, 0.6 V, 70 C, sink off | at most 1 | 1.6486 | uA | fast_hot temp=70 vdd=0.6 | 0.17311 | 1.6486 | missed on the schematic |
-| Recovery into the 0.7 V +-5% window after each edge of a 0 to 30 uA load step with 1 us edges | at most 20 | 22 | us | tt vdd=0.4 | 22 | 22 | missed on the schematic |
-| Model output minus transistor output at 30 uA | at most 10 |  | mV |  |  |  | not measured |
-| Starts and regulates at 0.35 V input, 30 uA | at least 1 | 0 |  | tt iload=30u vdd=0.35 | 0 | 0 | missed on the schematic (stretch) |
-| Power efficiency at 0.45 V input, 30 uA, typical corner | at least 55 | 28.515 | % | tt iload=30u vdd=0.45 | 28.515 | 28.515 | missed on the schematic (stretch) |
-| Back within 5 % of the final value after EN rises again, 0.4 V input, 30 uA, after a brief and a long sleep | at most 10 | 14.946 | us | tt iload=30u tsleep=10u vdd=0.4 | 9.2408 | 14.946 | missed on the schematic |
-| Regulates again after a brief and a long sleep, 0.4 V input, 30 uA | at least 1 | 0 |  | tt iload=30u tsleep=0.5u vdd=0.4 | 0 | 0 | missed on the schematic |
-| Highest output during start-up from enable, 0.6 V input, no load | at most 0.77 | 1.044 | V | tt iload=0 vdd=0.6 | 0.020489 | 1.044 | missed on the schematic |
-
-The no-load input current is met only because, at tt, 0.5 V and no load, the ring latched after the start-up overshoot and VOUT fell to 0.30 V (see doc/failures.rst). It is not a real pass.
+RESULTS_TABLE
 
 ## Layout
 
