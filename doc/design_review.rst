@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each finding below names the test or run that covers it and what that run showed on the first-cut schematic. Figures name their run: "CI run" is ``signoff run signoff/wacor.toml`` on the landed design, and a block bench is ``signoff sim signoff/wacor.toml BENCH --corner CORNER``.
+The plan was reviewed before any circuit was designed, and two more reviews of the plan followed. Each finding below names the test or run that covers it and what that run showed on the landed design, which is the first cut with pump_core drawn. Figures name their run: "CI run" is ``signoff run signoff/wacor.toml`` made by ``.ci/run`` on a clean clone of this landing, on the pump_core schematic with 5 fF on every node; "pump_core run" is ``signoff run signoff/pump_core.toml`` in the same CI run, on the extracted core; a block bench is ``signoff sim signoff/wacor.toml BENCH --corner CORNER``. Block-bench figures that this landing did not rerun come from the first cut's runs and say so.
 
 First review
 ------------
@@ -19,37 +19,37 @@ First review
      - At slow_cold, 0.4 V and cap low, an 8 MHz ring moves about 25 uA into 0.7 V, short of the 30.9 uA needed, so VOUT stalls near 0.6 V.
      - Blocks regulation_low, startup, startup_mismatch
      - Full-speed ring of at least 12 MHz, pump of at least 45 uA at 0.6 V and 37 uA at 0.7 V.
-     - ``doubler`` bench (pump core at full speed, VOUT held at 0.6 and 0.7 V) at slow_cold. At tt, 0.5 V the pump gives 54.7 uA at 0.6 V and 43.1 uA at 0.7 V. At slow_cold the ring does not start, so the row is not met (listed).
+     - ``doubler`` bench (pump core at full speed, VOUT held at 0.6 and 0.7 V), in ``signoff/pump_core.toml`` on the extracted core as the row pump_current. pump_core run: -0.096 uA into 0.7 V at slow_cold, 0.4 V, where the ring does not start (listed). In the first cut's schematic run at tt, 0.5 V the pump gave 54.7 uA at 0.6 V and 43.1 uA at 0.7 V.
    * - R2
      - Switch gates taken from the loaded top plates see only VOUT minus VIN while charge flows.
      - Blocks regulation_low, startup
      - Input nfet gates from a small unloaded cross-coupled pair, output pfet gates from the complementary phase.
-     - ``doubler`` bench prints the least input VGS and output VSG during conduction. At tt, 0.5 V the least input VGS is 0.58 V and the least output VSG 0.21 V. Not measured at slow_cold, where the ring does not start.
+     - ``doubler`` bench prints the least input VGS and output VSG during conduction. In the first cut's run at tt, 0.5 V the least input VGS was 0.58 V and the least output VSG 0.21 V; not measured at slow_cold, where the ring does not start. The landed bench prints the plate swing instead, because the extracted core keeps no inner doubler nets.
    * - R3
      - A power gate with its gate at VIN drops tens of millivolts at slow_cold, and the drop enters VOUT one for one.
      - Blocks regulation_low, startup, model_agreement
      - Boosted legs for the drive and the sense ground, an EN-level leg for the ring and booster, and a sense ground that carries no ring or shunt current.
-     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. At 0.4 V the boosted gate stays below 0.14 V at every corner, because the ring does not start (listed). At 0.6 V, tt it reaches 0.86 V after 1 us and 1.07 V after 2 us with the sense ground below 0.02 mV, and at fast_hot 0.93 V after 1 us. At slow_cold, 0.6 V it is only 0.22 V after 2 us, and the sense ground rises to 33 mV.
+     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. CI run: at 0.4 V the boosted gate stays below 0.12 V at every corner, because the ring does not start (listed). At 0.6 V, tt it reaches 0.98 V after 1 us and 1.04 V after 2 us with the sense ground below 0.01 mV, and at fast_hot 0.87 and 0.97 V. At slow_cold, 0.6 V it is only 0.17 V after 2 us, and the sense ground rises to 18 mV.
    * - R4
      - The booster keeps the power-gate gate up after EN falls, so the ring runs on in sleep.
      - Risks sleep_current
      - Booster fed through EN-controlled devices, an EN-driven pull-down on the boosted gate.
-     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. Sleep current at 0.6 V, 70 C: 0.67 uA (tt), 0.17 uA (slow_cold), 1.65 uA (fast_hot, listed). gate_off_us is 0.01, 0.29 and 0.05 us. The ``ota`` bench alone leaks 0.48 uA (tt) and 1.86 uA (fast_hot) in sleep, which is most of the fast_hot figure.
+     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. CI run, 0.6 V, 70 C: 0.66 uA (tt), 0.17 uA (slow_cold), 1.73 uA (fast_hot, listed); gate_off_us is 0.011, 0.025 and 0.039 us. The ``ota`` bench alone leaked 0.48 uA (tt) and 1.86 uA (fast_hot) in sleep in the first cut's run, which is most of the fast_hot figure.
    * - R5
      - At fast_hot, 0.6 V and no load the header cannot starve the ring by the needed ratio of about 100.
      - Blocks regulation_high at fast_hot
      - The shunt is a designed loop element (at least 45 uA at fast_hot with VCTRL at 0.6 V).
-     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 0.933 V at tt, 0.6 V, 30 uA, where the loop oscillates (listed). At fast_hot, 0.6 V and no load the output stays at 0.662 V at most. The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt).
+     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 0.990 V at tt, 0.6 V, 30 uA in the CI run, where the loop oscillates (listed). At fast_hot, 0.6 V and no load the output stays at 0.657 V at most. The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt, first cut's run).
    * - R6
      - A quiescent OTA current of 0.3 uA needs microseconds to move VCTRL, which carries several picofarads.
      - Blocks startup at tt and fast_hot, risks stability
      - Source and sink boost of about 10 uA once the error passes about 40 mV, and a fast shunt path on the source-boost detector.
-     - startup (vout_peak) and stability in the CI run. Not met (listed): the loop oscillates at 0.6 V at tt, and stability never settles inside the window. With VFB 50 mV low the sink boost gives 2.3 uA at tt, 15.4 uA at slow_cold and none at fast_hot, and with VFB 50 mV high the source boost does not trip at any corner (0.17 to 0.46 uA), so the 10 uA of the plan is met only for sinking at slow_cold (``ota`` bench). The bench's slew measures found no crossing at any corner, so slew is not shown.
+     - startup (vout_peak) and stability in the CI run. Not met (listed): the loop oscillates at 0.6 V at tt, and stability never settles inside the window. With VFB 50 mV low the sink boost gives 2.3 uA at tt, 15.4 uA at slow_cold and none at fast_hot, and with VFB 50 mV high the source boost does not trip at any corner (0.17 to 0.46 uA), so the 10 uA of the plan is met only for sinking at slow_cold (``ota`` bench, first cut's run). The bench's slew measures found no crossing at any corner, so slew is not shown.
    * - R7
      - Nothing holds VCTRL low while VOUT is near zero, so the VIN ramp couples VCTRL up and the ring crawls.
      - Risks startup, startup_mismatch
      - A VCTRL pull-down driven by an inverter on VOUT that is supplied from VIN.
-     - ``startup`` bench prints VCTRL when EN crosses half of VIN. VCTRL is 0.028 to 0.048 V when EN crosses half of VIN, at every corner and input.
+     - ``startup`` bench prints VCTRL when EN crosses half of VIN. CI run: VCTRL is 0.005 to 52 mV when EN crosses half of VIN, with the largest values at slow_cold (41 mV at 0.4 V, 52 mV at 0.35 V).
    * - R8
      - An input offset of 2.5 mV sigma and small divider halves overrun the 35 mV window.
      - Risks startup_mismatch and the regulation rows
@@ -59,17 +59,17 @@ First review
      - A crossed closure gives ten inversions around the ring, which then latches.
      - Blocks every row
      - Straight closure with in-stage cross-coupling.
-     - ``ring`` bench prints the phase error against the expected order; the planted ring fault is caught by function_typical. Phase error 4.1 % of a period at tt and 1.9 % at fast_hot; the ring does not start at slow_cold. With the planted fault the output at tt is 0 V, so function_typical fails and the fault is caught (CI run, faults).
+     - ``ring`` bench prints the phase error against the expected order; the planted ring fault is caught by function_typical. The fault is caught in the CI run (faults PASS). Phase error 4.1 % of a period at tt and 1.9 % at fast_hot in the first cut's run; the ring does not start at slow_cold.
    * - R10
      - A native input pair would hold VCTRL above 0.3 V.
      - Minor
      - nfet_01v8_lvt input pair.
-     - ``ota`` bench prints the VCTRL range. VCTRL spans 20 mV to 0.675 V at tt, 0.12 mV to 0.684 V at slow_cold and 0.189 to 0.661 V at fast_hot, with VFB 50 mV below and above VREF. The low end at fast_hot misses the 0.05 V of the plan. The gain is 51 at tt, 54 at slow_cold and 11 at fast_hot, short of 200, and the VFB that puts VCTRL at 0.35 V lies 0.8 mV (tt), 3.1 mV (slow_cold) and -34.8 mV (fast_hot) from VREF. At every corner the bench's slew measures found no crossing, which voids the run in signoff, so these DC figures are read from the run logs (``ota`` bench).
+     - ``ota`` bench prints the VCTRL range. VCTRL spans 20 mV to 0.675 V at tt, 0.12 mV to 0.684 V at slow_cold and 0.189 to 0.661 V at fast_hot, with VFB 50 mV below and above VREF. The low end at fast_hot misses the 0.05 V of the plan. The gain is 51 at tt, 54 at slow_cold and 11 at fast_hot, short of 200, and the VFB that puts VCTRL at 0.35 V lies 0.8 mV (tt), 3.1 mV (slow_cold) and -34.8 mV (fast_hot) from VREF. At every corner the bench's slew measures found no crossing, which voids the run in signoff, so these DC figures are read from the run logs (``ota`` bench, first cut's run).
    * - R11
      - A phase swing of 1.7 times VIN with no node below ground needs bootstrap capacitors of several times each load.
      - Minor
      - Bootstrap capacitors of 1.2 pF (frequency) and 3 pF (drive) each, in the area and loss budgets.
-     - ``ring`` bench prints the ring and drive swing ratios. Ring swing 1.36 and drive swing 1.48 times VIN at tt, 1.19 and 1.14 at fast_hot. Not shown at slow_cold, where the ring does not start.
+     - ``ring`` bench prints the ring and drive swing ratios. Ring swing 1.36 and drive swing 1.48 times VIN at tt, 1.19 and 1.14 at fast_hot (first cut's run). Not shown at slow_cold, where the ring does not start.
    * - R12
      - The 55 % stretch efficiency is above the ideal 52 % of a three-charge path.
      - Minor, gates nothing
@@ -79,7 +79,7 @@ First review
      - The load-step run is long.
      - Minor
      - The load-step bench holds each load level for 22 us.
-     - ``make test`` prints the time of each signoff run. The whole signoff run took 7.6 to 9.4 minutes on 8 cores (9.4 in the last clean-clone run of .ci/run).
+     - ``make test`` prints the time of each signoff run. ``.ci/run`` on a clean clone took 30.2 minutes on 8 cores, with the whole-circuit run (1804 s) and the pump_core run (404 s) side by side, which is over the 30-minute bar (listed as ci-time).
 
 Second review
 -------------
@@ -102,12 +102,12 @@ Second review
      - At fast_hot, 0.6 V and no load the pump can raise VOUT far above 0.7 V before VCTRL slews up to open the shunt.
      - Risks the retention domain
      - A second shunt nfet is driven by the source-boost detector, so it opens when VFB is about 40 mV above VREF without waiting for VCTRL.
-     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.044 V at tt and 0.857 V at fast_hot (listed): the fast path does not yet hold the overshoot.
+     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.052 V at tt and 0.863 V at fast_hot in the CI run (listed): the fast path does not yet hold the overshoot.
    * - S3
      - Full load at VCTRL of at least 0.2 V contradicts the header range at slow_cold.
      - Risks regulation_low at slow_cold
      - The pump budget is taken at VCTRL of 0.05 V.
-     - ``doubler`` bench prints the pump current at VCTRL 0.05 V (iout_07_vc005_ua). At tt, 0.5 V the pump gives 41.1 uA into 0.7 V with VCTRL at 0.05 V. Not measured at slow_cold.
+     - ``doubler`` bench prints the pump current at VCTRL 0.05 V (iout_07_vc005_ua). In the first cut's run at tt, 0.5 V the pump gave 41.1 uA into 0.7 V with VCTRL at 0.05 V. Not measured at slow_cold.
    * - S4
      - A signed model error passes any model that reads low.
      - Risks model_agreement

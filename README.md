@@ -24,9 +24,31 @@ The circuits are the first cut at schematic level, and pump_core (the ring VCO a
 
 ## Results
 
-The table holds the worst figure of each row over the corners, copied from spec/table.md of the `signoff run signoff/wacor.toml` made by `.ci/run` on a clean clone of this landing. Every figure in it is from the schematic: the pump_core schematic carries no wire loads of its own, and every node of the circuit gets 5 fF as its estimated wire load. The extracted core is simulated alone in `signoff/pump_core.toml`, whose one row is given below the table.
+The table holds the worst figure of each row over the corners, copied from spec/table.md of the `signoff run signoff/wacor.toml` made by `.ci/run` on a clean clone of this landing's last circuit and bench change. Every figure in it is from the schematic: the pump_core schematic carries no wire loads of its own, and every node of the circuit gets 5 fF as its estimated wire load. The extracted core is simulated alone in `signoff/pump_core.toml`, whose one row is given below the table.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output at 0.5 V input, 30 uA, typical corner | at least 0.665, at most 0.735 | 0.68957 | V | tt iload=30u vdd=0.5 | 0.68957 | 0.68957 | met on the schematic |
+| Output at 0.5 V input, 30 uA, every corner | at least 0.665, at most 0.735 | 0.046052 | V | slow_cold iload=30u vdd=0.5 | 0.046052 | 0.68957 | missed on the schematic |
+| Lowest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at least 0.665 | 3.4207e-05 | V | slow_cold iload=30u vdd=0.4 | 3.4207e-05 | 0.68873 | missed on the schematic |
+| Highest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at most 0.735 | 0.99006 | V | tt iload=30u vdd=0.6 | 4.3701e-05 | 0.99006 | missed on the schematic |
+| Enable to within 5% of final value, 0.4 V input, 30 uA | at most 10 | 19.946 | us | slow_cold iload=30u vdd=0.4 | 19.945 | 19.946 | missed on the schematic |
+| Starts and regulates in every mismatch sample, 0.4 V input, 30 uA, slow cold corner | at least 1 | 0 |  | slow_cold iload=30u vdd=0.4 sample 1 | 0 | 0 | missed on the schematic |
+| Output ripple at 30 uA, 0.4 to 0.6 V input | at most 15 | 696.95 | mV | tt iload=30u vdd=0.6 | 0.0094938 | 696.95 | missed on the schematic |
+| Power efficiency at 0.45 V input, 30 uA | at least 40 | 2.7067e-05 | % | slow_cold iload=30u vdd=0.45 | 2.7067e-05 | 28.8 | missed on the schematic |
+| Input current with no load at 0.5 V, typical, 27 C | at most 20 | 1.1058 | uA | tt iload=0 vdd=0.5 | 1.1058 | 1.1058 | met on the schematic |
+| Input current with enable low, 0.6 V, 70 C, sink off | at most 1 | 1.7293 | uA | fast_hot temp=70 vdd=0.6 | 0.16799 | 1.7293 | missed on the schematic |
+| Recovery into the 0.7 V +-5% window after each edge of a 0 to 30 uA load step with 1 us edges | at most 20 | 22 | us | tt vdd=0.4 | 21.999 | 22 | missed on the schematic |
+| Model output minus transistor output at 30 uA | at most 10 |  | mV |  |  |  | not measured |
+| Starts and regulates at 0.35 V input, 30 uA | at least 1 | 0 |  | tt iload=30u vdd=0.35 | 0 | 0 | missed on the schematic (stretch) |
+| Power efficiency at 0.45 V input, 30 uA, typical corner | at least 55 | 28.8 | % | tt iload=30u vdd=0.45 | 28.8 | 28.8 | missed on the schematic (stretch) |
+| Back within 5 % of the final value after EN rises again, 0.4 V input, 30 uA, after a brief and a long sleep | at most 10 | 14.946 | us | tt iload=30u tsleep=0.5u vdd=0.4 | 10.454 | 14.946 | missed on the schematic |
+| Regulates again after a brief and a long sleep, 0.4 V input, 30 uA | at least 1 | 0 |  | tt iload=30u tsleep=0.5u vdd=0.4 | 0 | 0 | missed on the schematic |
+| Highest output during start-up from enable, 0.6 V input, no load | at most 0.77 | 1.0519 | V | tt iload=0 vdd=0.6 | 0.018655 | 1.0519 | missed on the schematic |
+
+The no-load input current of 1.1 uA is the latched state: at tt, 0.5 V and no load the ring stops after the start-up overshoot and does not restart (see `doc/failures.rst`), so the row reads met without the ring running. In a sign-off run of the same circuits without the 5 fF node load and with EN raised 5 us after VIN in every bench, the ring kept running at no load and the figure was 12.7 uA.
+
+The extracted core alone, from `signoff run signoff/pump_core.toml` in the same CI run: DRC with no error, LVS match, and an output current into 0.7 V at full speed of -0.096 uA at slow_cold, 0.4 V (limit at least 37 uA), because the ring does not start there.
 
 ## Layout
 
@@ -52,7 +74,7 @@ One block bench runs at one corner with `make ring CORNER=slow_cold` (also `doub
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`. `signoff/wacor.toml` lists pump_core with its layout, so every whole-circuit bench runs on the extracted core, and lists the OTA, the divider and the power gate as schematics. `signoff/pump_core.toml` holds the drawn core alone: DRC, LVS, extraction, its pump-current row and the planted layout fault.
+Each block is one hand-written SPICE subcircuit in `circuits/`. `signoff/wacor.toml` lists pump_core, the OTA, the divider and the power gate, and its whole-circuit benches simulate the pump_core schematic, because the circuit built on the extracted core does not start at tt (listed in `signoff/pending`). `signoff/pump_core.toml` holds the drawn core alone: DRC, LVS, extraction, its pump-current row and the planted layout fault.
 
 | Block | Level | Ports |
 |---|---|---|
@@ -65,7 +87,6 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. `signoff/wacor.t
 | power_gate | leaf | en vin ph_a ph_b vssg_ring vssg_drive vssg_sense gnd |
 | wacor | top | vin vout en vref gnd |
 
-The ports differ from the plan in three ways. Every block has a gnd port for its substrate and true-ground returns. The ring exports two ring nodes (clk_a, clk_b) for the power-gate booster, because the drive phases are idle until the boost is up. The OTA takes EN and true ground, so that it can hold VCTRL at ground during sleep.
 
 ## Repository
 
