@@ -20,7 +20,7 @@ xp vin vout vctrl vssg_ring vssg_drive clk_a clk_b 0 pump_core
 xgate en vin clk_a clk_b vssg_ring vssg_drive vssg_sense 0 power_gate
 rsense vin vssg_sense 1meg
 
-.save v(harv) v(pseg) i(vload) v(xp.ph0) v(xp.ph5)
+.save v(harv) v(pseg) i(vload) v(xp.ph0)
 * Start discharged, skipping the operating point, which can run away in the
 * xhigh_po resistors while the sense ground floats.
 .tran 1n 12u uic
@@ -30,6 +30,6 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata doubler.dat v(harv) v(pseg) i(vload) v(xp.ph0) v(xp.ph5)
+wrdata doubler.dat v(harv) v(pseg) i(vload) v(xp.ph0)
 .endc
 .end

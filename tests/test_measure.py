@@ -294,14 +294,12 @@ def doubler_data(tmp_path):
     period = 100e-9
     segment = [0.0 if moment < 3e-6 else 1.0 if moment < 6e-6 else 2.0 for moment in time]
     plate = [0.7 if (moment / period) % 1 < 0.5 else 0.0 for moment in time]
-    other = [0.7 - value for value in plate]
     columns = {
         "time": time,
         "v(harv)": [0.4] * len(time),
         "v(pseg)": segment,
         "i(vload)": [40e-6 if value == 0 else 30e-6 if value == 1 else 20e-6 for value in segment],
         "v(xp.ph0)": plate,
-        "v(xp.ph5)": other,
     }
     return write(tmp_path / "doubler.dat", columns)
 
