@@ -8,10 +8,10 @@ Ring latched at the typical corner
 
 The first ring stage pulled its boosted outputs up through a cross-coupled pfet pair, in the manner of a differential cascode voltage switch. At 0.5 V the pfet_01v8_lvt is about 25 times stronger per micrometre than the nfet_01v8_lvt (0.9 uA/um against 21 to 39 nA/um at 0.4 V, typical), so the input pull-downs could not flip the pair and every stage latched. The pull-ups are now gated by the stage input, and the anti-phase is held by a cross-coupled nfet pair of half the pull-down width.
 
-One half of the ring ran and the other sat at mid-rail
-------------------------------------------------------
+One half of the ring ran and the other sat at mid-rail (open)
+-------------------------------------------------------------
 
-With the top plates of the bootstrap capacitors refilled through pfets gated by the complementary input, the boost leaked back into the header while that input was still unboosted. One half of the ring then ran with a boosted swing and held the other half low through the cross-coupling, so the drive phases of one half never switched and the pump delivered 0.3 uA into 0.7 V. A cross-coupled nfet refill, gated by the other half's top plate, now carries the refill; it starts only once a boost exists, so a small pfet refill is kept beside it to charge the top plates before the first edge. The latch pfets tried in between made the start-up worse and were removed.
+With the top plates of the bootstrap capacitors refilled through pfets gated by the complementary input, the boost leaked back into the header while that input was still unboosted. One half of the ring then ran with a boosted swing and held the other half low through the cross-coupling, so the drive phases of one half never switched and the pump delivered 0.3 uA into 0.7 V. A cross-coupled nfet refill, gated by the other half's top plate, now carries the refill; it starts only once a boost exists, so a small pfet refill is kept beside it to charge the top plates before the first edge. The latch pfets tried in between made the start-up worse and were removed. The mode is still reached when EN is tied to VIN while VIN ramps over 10 to 100 us, and when EN rises 1 us after VIN has settled, which failed in 3 of 16 fixed-seed mismatch samples (hand-run start-up decks, tt, 0.5 V, 30 uA). With EN raised 5 us after VIN had settled, all 16 samples started and regulated.
 
 Drive top plates were not refilled
 ----------------------------------
@@ -58,7 +58,7 @@ At tt, 0.5 V and no load, VOUT overshoots to 0.78 V during start-up, the source 
 2. A second cross-coupling nfet on that node, gated by its twin. Same result as 1.
 3. The skew leg made four times weaker (L = 4 um). Same result as 1.
 
-A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was, and the row stays open. Note that the no-load input current row reads 1.02 uA in this state, which is met only because the ring has stopped.
+A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was, and the row stays open. The no-load input current row reads 1.1 uA in this state (``signoff run signoff/wacor.toml`` in CI), the current of a stopped regulator, so that row is not met.
 
 Sleep current through the clamped OTA detectors (open)
 ------------------------------------------------------

@@ -1,6 +1,6 @@
 # WACOR
 
-WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process. It turns a 0.4 to 0.6 V thermoelectric harvester rail (VIN) into a regulated 0.7 V (VOUT) for an always-on retention domain, with no LDO. Five cross-coupled doublers pump charge from VIN to VOUT. Their ten flying capacitors are driven by the ten phases of a five-stage differential ring VCO built from bootstrapped inverters. An OTA supplied from VOUT compares half of VOUT with a 0.35 V reference and sets the frequency and drive strength of the ring through one control voltage (VCTRL). Above that range it opens an over-voltage shunt. An nfet_01v8_lvt power gate, whose gate follows the enable pin, cuts the ring, the OTA and the divider.
+WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process. It turns a 0.4 to 0.6 V thermoelectric harvester rail (VIN) into a regulated 0.7 V (VOUT) for an always-on retention domain, with no LDO. Five cross-coupled doublers pump charge from VIN to VOUT. Their ten flying capacitors are driven by the ten phases of a five-stage differential ring VCO built from bootstrapped inverters. An OTA supplied from VOUT compares half of VOUT with a 0.35 V reference and sets the frequency and drive strength of the ring through one control voltage (VCTRL). Above that range it opens an over-voltage shunt. An nfet_01v8_lvt power gate, whose gate follows the enable pin, cuts the ring, the OTA and the divider. Raise EN at least 5 us after VIN has settled. With EN tied to a slowly rising VIN, or raised shortly after VIN settles, the ring can start in a mode in which the doublers do not pump, and the output stays near ground.
 
 ```
  VIN ──┬──────────────────────────────┬──────────────┐
@@ -18,7 +18,7 @@ WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process
   EN ──► power_gate (EN-level leg, boosted legs, booster) ──► GND
 ```
 
-The circuits are the first cut at schematic level, and pump_core (the ring VCO and the five doublers) is drawn by a klayout.db script and simulated from its extraction. The whole circuit regulates at the typical corner. At 0.4 V the ring does not start, so start-up, mismatch, restart and the low-input rows are missed. Each miss is listed, with its measured figure, in `signoff/pending`. A second design round for start-up at 0.4 V was built block by block but did not regulate when put together, so it was not adopted (see `doc/failures.rst`).
+The circuits are the first cut at schematic level, and pump_core (the ring VCO and the five doublers) is drawn by a klayout.db script and simulated from its extraction. At the typical corner the whole circuit regulates only at 0.5 V with a 30 uA load. At no load, and after a load release from 30 uA, the ring latches and does not restart. At 0.4 V the ring does not start, so start-up, mismatch, restart and the low-input rows are missed. Each miss is listed, with its measured figure, in `signoff/pending`. A second design round for start-up at 0.4 V was built block by block but did not regulate when put together, so it was not adopted (see `doc/failures.rst`).
 
 ![pump_core layout](doc/pump_core.png)
 
@@ -35,18 +35,20 @@ The table holds the worst figure of each row over the corners, copied from spec/
 | Enable to within 5% of final value, 0.4 V input, 30 uA | at most 10 | 19.946 | us | slow_cold iload=30u vdd=0.4 | 19.945 | 19.946 | missed on the schematic |
 | Starts and regulates in every mismatch sample, 0.4 V input, 30 uA, slow cold corner | at least 1 | 0 |  | slow_cold iload=30u vdd=0.4 sample 1 | 0 | 0 | missed on the schematic |
 | Output ripple at 30 uA, 0.4 to 0.6 V input | at most 15 | 696.95 | mV | tt iload=30u vdd=0.6 | 0.0094938 | 696.95 | missed on the schematic |
-| Power efficiency at 0.45 V input, 30 uA | at least 40 | 2.7067e-05 | % | slow_cold iload=30u vdd=0.45 | 2.7067e-05 | 28.8 | missed on the schematic |
-| Input current with no load at 0.5 V, typical, 27 C | at most 20 | 1.1058 | uA | tt iload=0 vdd=0.5 | 1.1058 | 1.1058 | met on the schematic |
+| Power efficiency at 0.45 V input, 30 uA | at least 40 | 2.7067e-05 | % | slow_cold iload=30u vdd=0.45 | 2.7067e-05 | 28.8 | missed on the schematic, with the output below its window (0.553 V at tt, 0.593 V at fast_hot) |
+| Input current with no load at 0.5 V, typical, 27 C | at most 20 | 1.1058 | uA | tt iload=0 vdd=0.5 | 1.1058 | 1.1058 | not met on the schematic (the ring latches) |
 | Input current with enable low, 0.6 V, 70 C, sink off | at most 1 | 1.7293 | uA | fast_hot temp=70 vdd=0.6 | 0.16799 | 1.7293 | missed on the schematic |
 | Recovery into the 0.7 V +-5% window after each edge of a 0 to 30 uA load step with 1 us edges | at most 20 | 22 | us | tt vdd=0.4 | 21.999 | 22 | missed on the schematic |
 | Model output minus transistor output at 30 uA | at most 10 |  | mV |  |  |  | not measured |
 | Starts and regulates at 0.35 V input, 30 uA | at least 1 | 0 |  | tt iload=30u vdd=0.35 | 0 | 0 | missed on the schematic (stretch) |
-| Power efficiency at 0.45 V input, 30 uA, typical corner | at least 55 | 28.8 | % | tt iload=30u vdd=0.45 | 28.8 | 28.8 | missed on the schematic (stretch) |
+| Power efficiency at 0.45 V input, 30 uA, typical corner | at least 55 | 28.8 | % | tt iload=30u vdd=0.45 | 28.8 | 28.8 | missed on the schematic (stretch), with the output at 0.553 V |
 | Back within 5 % of the final value after EN rises again, 0.4 V input, 30 uA, after a brief and a long sleep | at most 10 | 14.946 | us | tt iload=30u tsleep=0.5u vdd=0.4 | 10.454 | 14.946 | missed on the schematic |
 | Regulates again after a brief and a long sleep, 0.4 V input, 30 uA | at least 1 | 0 |  | tt iload=30u tsleep=0.5u vdd=0.4 | 0 | 0 | missed on the schematic |
 | Highest output during start-up from enable, 0.6 V input, no load | at most 0.77 | 1.0519 | V | tt iload=0 vdd=0.6 | 0.018655 | 1.0519 | missed on the schematic |
 
-The no-load input current of 1.1 uA is the latched state: at tt, 0.5 V and no load the ring stops after the start-up overshoot and does not restart (see `doc/failures.rst`), so the row reads met without the ring running. In a sign-off run of the same circuits without the 5 fF node load and with EN raised 5 us after VIN in every bench, the ring kept running at no load and the figure was 12.7 uA.
+The no-load row is not met because the ring latches at no load. At tt, 0.5 V and no load the ring stops after the start-up overshoot and does not restart (see `doc/failures.rst`), and VOUT decays out of its window, so the 1.1 uA is drawn by a stopped regulator. No no-load current of the regulator at work has been measured.
+
+The circuit does not regulate at 0.45 V, so both efficiency rows are taken with the output below its window. The outputs given beside them come from the regulation bench run alone on the same circuits (`signoff sim signoff/wacor.toml regulation --corner tt` and `--corner fast_hot`, each with `--at vdd=0.45 --at iload=30u`), which gave the same efficiencies as the CI run (28.8 % and 18.5 %).
 
 The extracted core alone, from `signoff run signoff/pump_core.toml` in the same CI run: DRC with no error, LVS match, and an output current into 0.7 V at full speed of -0.096 uA at slow_cold, 0.4 V (limit at least 37 uA), because the ring does not start there.
 
