@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all check layout layout-png test signoff regulation ring doubler ota power_gate divider pump mismatch crossed clean
+.PHONY: all check layout layout-png test signoff regulation ring doubler ota compensation power_gate divider pump mismatch crossed clean
 
 all: check layout
 
@@ -49,7 +49,7 @@ regulation: layout
 
 # Run one block bench at one corner (CORNER=tt, slow_cold or fast_hot)
 CORNER ?= tt
-ring doubler ota power_gate divider:
+ring doubler ota compensation power_gate divider:
 	signoff sim signoff/wacor.toml $@ --corner $(CORNER)
 
 # Run the pump core alone at one corner, extracted

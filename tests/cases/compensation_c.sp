@@ -1,0 +1,13 @@
+* Deliberate test stand-in for the OTA: the same transconductor with a bare 4 pF
+* The network has no series resistor, so it has no zero.
+.subckt ota vout vfb vref vctrl vssg_sense vin en gnd
+gout gnd vctrl vref vfb 5u
+rout vctrl gnd 10meg
+cout vctrl gnd 0.2p
+ccomp vctrl gnd 4p
+.ends ota
+
+* power-gate leg stand-in
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+rds d s 10
+.ends sky130_fd_pr__nfet_01v8

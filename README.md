@@ -72,7 +72,7 @@ Run everything that CI runs (the unit tests of the measurement code, then `signo
 make test
 ```
 
-One block bench runs at one corner with `make ring CORNER=slow_cold` (also `doubler`, `ota`, `power_gate`, `divider`). `make layout` draws pump_core into `build/gds/pump_core.gds`, `make layout-png` renders `doc/pump_core.png` from it with KLayout, and `make pump CORNER=slow_cold` runs the pump-current bench of `signoff/pump_core.toml` on the extracted core. `make crossed` runs each block bench once at six crossings of the specification's ranges (`signoff/crossed/wacor_crossed.toml`). `make mismatch` runs the 300-sample start-up sweep at slow_cold, which takes hours and was not run for this landing.
+One block bench runs at one corner with `make ring CORNER=slow_cold` (also `doubler`, `ota`, `compensation`, `power_gate`, `divider`). `make layout` draws pump_core into `build/gds/pump_core.gds`, `make layout-png` renders `doc/pump_core.png` from it with KLayout, and `make pump CORNER=slow_cold` runs the pump-current bench of `signoff/pump_core.toml` on the extracted core. `make crossed` runs each block bench once at six crossings of the specification's ranges (`signoff/crossed/wacor_crossed.toml`). `make mismatch` runs the 300-sample start-up sweep at slow_cold, which takes hours and was not run for this landing.
 
 ## Blocks
 
@@ -99,6 +99,6 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. `signoff/wacor.t
 | signoff/ | `wacor.toml`, `pump_core.toml`, the copied locked limits, the pending list and `crossed/`, the crossed corners |
 | layout/ | `pump_core.py`, the klayout.db script that draws pump_core, and `pump_core_png.py`, which renders the committed picture |
 | doc/ | `design_review.rst` (the review table) and `failures.rst` (design failures met, with cause and fix) |
-| tests/ | unit tests of `measure.py`; `tests/cases/` holds their input files and the planted ring and layout faults |
+| tests/ | unit tests of `measure.py` and of the zero that the compensation bench reads; `tests/cases/` holds their input files, OTA stand-ins included, and the planted ring and layout faults |
 
 Build output goes under `build/` and is never committed.
