@@ -35,7 +35,8 @@ xsh vout vctrl gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd
 xsf vout up gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ opens with the source-boost detector, without waiting for VCTRL
 
 * compensation
-xcc vctrl gnd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF beside about 2.4 pF of header gates
+xrz vctrl ncomp gnd sky130_fd_pr__res_xhigh_po w=0.5 l=36 $ 167 kohm, zero near 245 kHz, under the loop crossover of 200 to 300 kHz at tt
+xcc ncomp gnd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, five times the 0.8 pF of header gates, so the lead reaches 40 degrees
 
 * start-up pull-down while VOUT is below about VIN
 xpst start vout vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, must switch at 0.4 V
@@ -56,4 +57,5 @@ cwupb upb gnd 2f
 cwdownb downb gnd 2f
 cwstart start gnd 2f
 cwenb enb gnd 2f
+cwcomp ncomp gnd 2f
 .ends ota

@@ -154,6 +154,24 @@ The revised plan brought five more findings. The second design round answered ea
      - Bootstrap capacitor of about six times the flying capacitor, pump budget at the swing obtained.
      - Second-round ``doubler`` bench: plate swing of 1.78 to 1.84 times VIN at slow_cold and 1.41 to 1.50 at fast_hot, full speed, with 51.5 uA into 0.6 V and 44.3 uA into 0.7 V at slow_cold from ideal phases. Not adopted. On the first cut the ``ring`` bench prints the drive swing ratio.
 
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - OTA compensation without a zero; tt, 0.6 V, 30 uA limit-cycled.
+     - Blocks regulation_high, ripple
+     - 167 kOhm res_xhigh_po in series with the 4 pF.
+     - compensation_zero (``compensation`` bench), CI run: zero at 164 to 333 kHz.
+
 Crossed corners
 ---------------
 

@@ -80,6 +80,11 @@ Whole-circuit runs slowed without wire loads
 
 Once the estimated wire loads of ring_stage and doubler were taken out for the layout, the regulation run at tt, 0.5 V, 30 uA took 377 s instead of about 130 s, and the rows of a whole sign-off run took 24 minutes. A 5 fF shunt capacitor on every node (the ngspice option cshunt), set in the sign-off configuration, brought that run back to 133 s with the same output (0.6896 V against 0.6897 V).
 
+OTA compensation had no zero
+----------------------------
+
+The specification asks for RC compensation, but the OTA was compensated by a bare 4 pF cap_mim_m3_1 from VCTRL to ground, which places no zero. A linear model of the loop, built from hand-run AC decks of the OTA and divider (VCTRL loaded by 1 pF of header gate, the 0.83 pF that a device bench gives for the 760 um of headers at tt) and from pump-current decks at fixed VCTRL (262 uS and 82.6 uS at tt, 0.5 V; 394 uS and 73.5 uS at tt, 0.6 V), gave 40 degrees of phase margin at tt, 0.5 V and 24 degrees at tt, 0.6 V. At tt, 0.6 V, 30 uA the loop limit-cycled at about 670 kHz between 0.29 and 0.99 V, with the source boost and the start-up pull-down taking turns on VCTRL (regulation bench). A 167 kOhm res_xhigh_po in series with the capacitor puts the zero at 245 kHz at tt and raises the model's margins to 61 and 44 degrees. The regulation bench at tt, 0.6 V, 30 uA then settled at 0.697 V with 10.6 mV of ripple, and tt, 0.5 V, 30 uA kept 0.6896 V. A zero below about 150 kHz pushes the crossover past the pole of the header gates and the margin falls again (31 degrees at 110 kHz in the model, tt, 0.6 V).
+
 Second design round, not adopted
 ================================
 
