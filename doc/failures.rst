@@ -58,7 +58,7 @@ At tt, 0.5 V and no load, VOUT overshoots to 0.78 V during start-up, the source 
 2. A second cross-coupling nfet on that node, gated by its twin. Same result as 1.
 3. The skew leg made four times weaker (L = 4 um). Same result as 1.
 
-A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was, and the row stays open. The no-load input current row reads 1.1 uA in this state (``signoff run signoff/wacor.toml`` in CI), the current of a stopped regulator, so that row is not met.
+A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was. Since the compensation got its zero (below), the ring keeps running at tt, 0.5 V and no load (0.698 V, 15.5 uA), but it still stops after the overshoot at tt, 0.55 and 0.6 V with no load, where VOUT decays to 0.44 to 0.45 V (regulation bench, tt).
 
 Sleep current through the clamped OTA detectors (open)
 ------------------------------------------------------
@@ -68,7 +68,7 @@ At fast_hot, 0.6 V and 70 C the sleep current is 1.65 uA, and the OTA block benc
 Sink boost tripped near balance
 -------------------------------
 
-The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillates. Both detectors must be referred to the actual tail current, which is open.
+The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillated until the compensation got its zero (below). Both detectors must be referred to the actual tail current, which is open.
 
 Extracted pump core did not start at tt (open)
 ----------------------------------------------
@@ -83,7 +83,7 @@ Once the estimated wire loads of ring_stage and doubler were taken out for the l
 OTA compensation had no zero
 ----------------------------
 
-The specification asks for RC compensation, but the OTA was compensated by a bare 4 pF cap_mim_m3_1 from VCTRL to ground, which places no zero. A linear model of the loop, built from hand-run AC decks of the OTA and divider (VCTRL loaded by 1 pF of header gate, the 0.83 pF that a device bench gives for the 760 um of headers at tt) and from pump-current decks at fixed VCTRL (262 uS and 82.6 uS at tt, 0.5 V; 394 uS and 73.5 uS at tt, 0.6 V), gave 40 degrees of phase margin at tt, 0.5 V and 24 degrees at tt, 0.6 V. At tt, 0.6 V, 30 uA the loop limit-cycled at about 670 kHz between 0.29 and 0.99 V, with the source boost and the start-up pull-down taking turns on VCTRL (regulation bench). A 167 kOhm res_xhigh_po in series with the capacitor puts the zero at 245 kHz at tt and raises the model's margins to 61 and 44 degrees. The regulation bench at tt, 0.6 V, 30 uA then settled at 0.697 V with 10.6 mV of ripple, and tt, 0.5 V, 30 uA kept 0.6896 V. A zero below about 150 kHz pushes the crossover past the pole of the header gates and the margin falls again (31 degrees at 110 kHz in the model, tt, 0.6 V).
+The specification asks for RC compensation, but the OTA was compensated by a bare 4 pF cap_mim_m3_1 from VCTRL to ground, which places no zero. A linear model of the loop, built from hand-run AC decks of the OTA and divider (VCTRL loaded by 1 pF of header gate, the 0.83 pF that a device bench gives for the 760 um of headers at tt) and from pump-current decks at fixed VCTRL (262 uS and 82.6 uS at tt, 0.5 V; 394 uS and 73.5 uS at tt, 0.6 V), gave 40 degrees of phase margin at tt, 0.5 V and 24 degrees at tt, 0.6 V. At tt, 0.6 V, 30 uA the loop limit-cycled at about 670 kHz between 0.29 and 0.99 V, with the source boost and the start-up pull-down taking turns on VCTRL (regulation bench). A 167 kOhm res_xhigh_po in series with the capacitor puts the zero at 245 kHz at tt and raises the model's margins to 61 and 44 degrees. The regulation bench at tt, 0.6 V, 30 uA then settled at 0.697 V with 10.6 mV of ripple, and tt, 0.5 V, 30 uA kept 0.6896 V. At slow_cold, 0.6 V and no load the ring, which had stopped after the overshoot with VOUT at 0.40 V, now restarts, and the pump runs in bursts between 0.59 and 0.99 V that the loop does not catch (``signoff run signoff/wacor.toml`` in CI), so that point of the highest-output row, met before only because the ring had stopped, is now missed. A zero below about 150 kHz pushes the crossover past the pole of the header gates and the margin falls again (31 degrees at 110 kHz in the model, tt, 0.6 V).
 
 Second design round, not adopted
 ================================

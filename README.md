@@ -18,7 +18,7 @@ WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process
   EN ──► power_gate (EN-level leg, boosted legs, booster) ──► GND
 ```
 
-The circuits are the first cut at schematic level, and pump_core (the ring VCO and the five doublers) is drawn by a klayout.db script and simulated from its extraction. At the typical corner the whole circuit regulates only at 0.5 V with a 30 uA load. At no load, and after a load release from 30 uA, the ring latches and does not restart. At 0.4 V the ring does not start, so start-up, mismatch, restart and the low-input rows are missed. Each miss is listed, with its measured figure, in `signoff/pending`. A second design round for start-up at 0.4 V was built block by block but did not regulate when put together, so it was not adopted (see `doc/failures.rst`).
+The circuits are the first cut at schematic level, and pump_core (the ring VCO and the five doublers) is drawn by a klayout.db script and simulated from its extraction. At the typical corner the whole circuit regulates from 0.5 to 0.6 V with a 30 uA load, and at 0.5 V with no load. Above 0.5 V with no load the ring stops after the start-up overshoot and does not restart, and at 0.45 V and below the output stays under its window. At 0.4 V the ring does not start, so start-up, mismatch, restart and the low-input rows are missed. Each miss is listed, with its measured figure, in `signoff/pending`. A second design round for start-up at 0.4 V was built block by block but did not regulate when put together, so it was not adopted (see `doc/failures.rst`).
 
 ![pump_core layout](doc/pump_core.png)
 
@@ -29,26 +29,27 @@ The table holds the worst figure of each row over the corners, copied from spec/
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output at 0.5 V input, 30 uA, typical corner | at least 0.665, at most 0.735 | 0.68957 | V | tt iload=30u vdd=0.5 | 0.68957 | 0.68957 | met on the schematic |
-| Output at 0.5 V input, 30 uA, every corner | at least 0.665, at most 0.735 | 0.046052 | V | slow_cold iload=30u vdd=0.5 | 0.046052 | 0.68957 | missed on the schematic |
-| Lowest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at least 0.665 | 3.4207e-05 | V | slow_cold iload=30u vdd=0.4 | 3.4207e-05 | 0.68873 | missed on the schematic |
-| Highest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at most 0.735 | 0.99006 | V | tt iload=30u vdd=0.6 | 4.3701e-05 | 0.99006 | missed on the schematic |
+| Output at 0.5 V input, 30 uA, every corner | at least 0.665, at most 0.735 | 0.046049 | V | slow_cold iload=30u vdd=0.5 | 0.046049 | 0.68957 | missed on the schematic |
+| Lowest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at least 0.665 | 3.4246e-05 | V | slow_cold iload=30u vdd=0.4 | 3.4246e-05 | 0.69225 | missed on the schematic |
+| Highest output over ten VCO periods, 0.4 to 0.6 V input, 0 and 30 uA | at most 0.735 | 0.99253 | V | slow_cold iload=0 vdd=0.6 | 4.3751e-05 | 0.99253 | missed on the schematic |
 | Enable to within 5% of final value, 0.4 V input, 30 uA | at most 10 | 19.946 | us | slow_cold iload=30u vdd=0.4 | 19.945 | 19.946 | missed on the schematic |
 | Starts and regulates in every mismatch sample, 0.4 V input, 30 uA, slow cold corner | at least 1 | 0 |  | slow_cold iload=30u vdd=0.4 sample 1 | 0 | 0 | missed on the schematic |
-| Output ripple at 30 uA, 0.4 to 0.6 V input | at most 15 | 696.95 | mV | tt iload=30u vdd=0.6 | 0.0094938 | 696.95 | missed on the schematic |
-| Power efficiency at 0.45 V input, 30 uA | at least 40 | 2.7067e-05 | % | slow_cold iload=30u vdd=0.45 | 2.7067e-05 | 28.8 | missed on the schematic, with the output below its window (0.553 V at tt, 0.593 V at fast_hot) |
-| Input current with no load at 0.5 V, typical, 27 C | at most 20 | 1.1058 | uA | tt iload=0 vdd=0.5 | 1.1058 | 1.1058 | not met on the schematic (the ring latches) |
-| Input current with enable low, 0.6 V, 70 C, sink off | at most 1 | 1.7293 | uA | fast_hot temp=70 vdd=0.6 | 0.16799 | 1.7293 | missed on the schematic |
-| Recovery into the 0.7 V +-5% window after each edge of a 0 to 30 uA load step with 1 us edges | at most 20 | 22 | us | tt vdd=0.4 | 21.999 | 22 | missed on the schematic |
+| Output ripple at 30 uA, 0.4 to 0.6 V input | at most 15 | 69.104 | mV | slow_cold iload=30u vdd=0.6 | 0.0095047 | 69.104 | missed on the schematic |
+| Power efficiency at 0.45 V input, 30 uA | at least 40 | 2.7079e-05 | % | slow_cold iload=30u vdd=0.45 | 2.7079e-05 | 28.809 | missed on the schematic, with the output below its window (0.553 V at tt, 0.594 V at fast_hot) |
+| Input current with no load at 0.5 V, typical, 27 C | at most 20 | 15.528 | uA | tt iload=0 vdd=0.5 | 15.528 | 15.528 | met on the schematic |
+| Input current with enable low, 0.6 V, 70 C, sink off | at most 1 | 1.5483 | uA | fast_hot temp=70 vdd=0.6 | 0.072999 | 1.5483 | missed on the schematic |
+| Recovery into the 0.7 V +-5% window after each edge of a 0 to 30 uA load step with 1 us edges | at most 20 | 22 | us | tt vdd=0.4 | 22 | 22 | missed on the schematic |
 | Model output minus transistor output at 30 uA | at most 10 |  | mV |  |  |  | not measured |
 | Starts and regulates at 0.35 V input, 30 uA | at least 1 | 0 |  | tt iload=30u vdd=0.35 | 0 | 0 | missed on the schematic (stretch) |
-| Power efficiency at 0.45 V input, 30 uA, typical corner | at least 55 | 28.8 | % | tt iload=30u vdd=0.45 | 28.8 | 28.8 | missed on the schematic (stretch), with the output at 0.553 V |
-| Back within 5 % of the final value after EN rises again, 0.4 V input, 30 uA, after a brief and a long sleep | at most 10 | 14.946 | us | tt iload=30u tsleep=0.5u vdd=0.4 | 10.454 | 14.946 | missed on the schematic |
+| Power efficiency at 0.45 V input, 30 uA, typical corner | at least 55 | 28.809 | % | tt iload=30u vdd=0.45 | 28.809 | 28.809 | missed on the schematic (stretch), with the output at 0.553 V |
+| Back within 5 % of the final value after EN rises again, 0.4 V input, 30 uA, after a brief and a long sleep | at most 10 | 14.946 | us | tt iload=30u tsleep=0.5u vdd=0.4 | 10.459 | 14.946 | missed on the schematic |
 | Regulates again after a brief and a long sleep, 0.4 V input, 30 uA | at least 1 | 0 |  | tt iload=30u tsleep=0.5u vdd=0.4 | 0 | 0 | missed on the schematic |
-| Highest output during start-up from enable, 0.6 V input, no load | at most 0.77 | 1.0519 | V | tt iload=0 vdd=0.6 | 0.018655 | 1.0519 | missed on the schematic |
+| Highest output during start-up from enable, 0.6 V input, no load | at most 0.77 | 1.0537 | V | tt iload=0 vdd=0.6 | 0.018669 | 1.0537 | missed on the schematic |
+| Zero of the OTA compensation network, VCTRL to ground | at least 150, at most 350 | 164.24 | kHz | fast_hot | 164.24 | 333.19 | met on the schematic |
 
-The no-load row is not met because the ring latches at no load. At tt, 0.5 V and no load the ring stops after the start-up overshoot and does not restart (see `doc/failures.rst`), and VOUT decays out of its window, so the 1.1 uA is drawn by a stopped regulator. No no-load current of the regulator at work has been measured.
+At tt, 0.5 V and no load the ring keeps running at about 0.67 MHz and the output stays between 0.692 and 0.705 V, so the no-load row is met with the regulator at work. The circuit does not regulate at 0.45 V, so both efficiency rows are taken with the output below its window. The outputs given beside them are the regulation bench's vout_avg at 0.45 V in the same run.
 
-The circuit does not regulate at 0.45 V, so both efficiency rows are taken with the output below its window. The outputs given beside them come from the regulation bench run alone on the same circuits (`signoff sim signoff/wacor.toml regulation --corner tt` and `--corner fast_hot`, each with `--at vdd=0.45 --at iload=30u`), which gave the same efficiencies as the CI run (28.8 % and 18.5 %).
+Two typical-corner points outside the rows were run with the regulation and load-step benches alone on the same circuits (`signoff sim signoff/wacor.toml BENCH --corner tt`). At 0.55 V and 30 uA the output settles at 0.695 V with 3.4 mV of ripple. At 0.5 V a load step from 0 to 30 uA and back recovers into the window within 4.0 us of the rising edge and 6.6 us of the falling one.
 
 The extracted core alone, from `signoff run signoff/pump_core.toml` in the same CI run: DRC with no error, LVS match, and an output current into 0.7 V at full speed of -0.096 uA at slow_cold, 0.4 V (limit at least 37 uA), because the ring does not start there.
 
