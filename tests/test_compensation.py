@@ -37,9 +37,8 @@ def phase_crossing_khz(output_resistance, output_capacitance, series_resistance,
         admittance = 1 / output_resistance + 1j * omega * output_capacitance + 1 / (series_resistance + 1 / (1j * omega * capacitance))
         return math.degrees(cmath.phase(1 / admittance))
 
-    low, high = 1 / (2 * math.pi * series_resistance * capacitance), 1e8
-    assert phase(low) < -45 < phase(high / 100)
-    high /= 100
+    low, high = 1 / (2 * math.pi * series_resistance * capacitance), 1e6
+    assert phase(low) < -45 < phase(high)
     for _ in range(60):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if phase(middle) < -45 else (low, middle)
