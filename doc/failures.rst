@@ -11,7 +11,7 @@ The first ring stage pulled its boosted outputs up through a cross-coupled pfet 
 One half of the ring ran and the other sat at mid-rail (open)
 -------------------------------------------------------------
 
-With the top plates of the bootstrap capacitors refilled through pfets gated by the complementary input, the boost leaked back into the header while that input was still unboosted. One half of the ring then ran with a boosted swing and held the other half low through the cross-coupling, so the drive phases of one half never switched and the pump delivered 0.3 uA into 0.7 V. A cross-coupled nfet refill, gated by the other half's top plate, now carries the refill; it starts only once a boost exists, so a small pfet refill is kept beside it to charge the top plates before the first edge. The latch pfets tried in between made the start-up worse and were removed. The mode is still reached when EN is tied to VIN while VIN ramps over 10 to 100 us, and when EN rises 1 us after VIN has settled, which failed in 3 of 16 fixed-seed mismatch samples (hand-run start-up decks, tt, 0.5 V, 30 uA). With EN raised 5 us after VIN had settled, all 16 samples started and regulated.
+With the top plates of the bootstrap capacitors refilled through pfets gated by the complementary input, the boost leaked back into the header while that input was still unboosted. One half of the ring then ran with a boosted swing and held the other half low through the cross-coupling, so the drive phases of one half never switched and the pump delivered 0.3 uA into 0.7 V. A cross-coupled nfet refill, gated by the other half's top plate, now carries the refill; it starts only once a boost exists, so a small pfet refill is kept beside it to charge the top plates before the first edge. The latch pfets tried in between made the start-up worse and were removed. The mode is still reached when EN is tied to VIN while VIN ramps over 10 to 100 us, and when EN rises 1 us after VIN has settled, which failed in 3 of 16 fixed-seed mismatch samples (hand-run start-up decks, tt, 0.5 V, 30 uA, run before the compensation got its series resistor and not repeated since). With EN raised 5 us after VIN had settled, all 16 samples started and regulated.
 
 Drive top plates were not refilled
 ----------------------------------
