@@ -24,10 +24,6 @@ iprobe 0 vctrl dc 0 ac 1
 
 xota vout vfb vref vctrl vssg_sense vin en 0 ota
 
-* The resistor of the network leaves its inner node with no DC path but
-* itself, which the poly model cannot sweep without a shunt.
-.option rshunt=1e12
-
 .control
 * balance VCTRL at 0.35 V
 op
