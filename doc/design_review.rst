@@ -171,6 +171,11 @@ Later finding
      - Blocks regulation_high, ripple
      - 167 kOhm res_xhigh_po in series with the 4 pF.
      - compensation_zero (``compensation`` bench), CI run: zero at 164 to 333 kHz.
+   * - F2
+     - EN raised 5 us after VIN: 2 of 40 mismatch samples (tt, 0.5 V) did not start.
+     - Risks startup
+     - Documents give 10 us.
+     - Hand-run start-up deck, 40 samples: all start at 10 us.
 
 Crossed corners
 ---------------

@@ -1,6 +1,6 @@
 # WACOR
 
-WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process. It turns a 0.4 to 0.6 V thermoelectric harvester rail (VIN) into a regulated 0.7 V (VOUT) for an always-on retention domain, with no LDO. Five cross-coupled doublers pump charge from VIN to VOUT. Their ten flying capacitors are driven by the ten phases of a five-stage differential ring VCO built from bootstrapped inverters. An OTA supplied from VOUT compares half of VOUT with a 0.35 V reference and sets the frequency and drive strength of the ring through one control voltage (VCTRL). Above that range it opens an over-voltage shunt. The OTA is a single stage, compensated at VCTRL by 4 pF (cap_mim_m3_1) in series with 167 kOhm (res_xhigh_po), whose zero at about 245 kHz sits under the loop crossover. An nfet_01v8_lvt power gate, whose gate follows the enable pin, cuts the ring, the OTA and the divider. Raise EN at least 5 us after VIN has settled. With EN tied to a slowly rising VIN, or raised shortly after VIN settles, the ring can start in a mode in which the doublers do not pump, and the output stays near ground.
+WACOR is a ring-VCO-locked charge-pump regulator for the SkyWater SKY130 process. It turns a 0.4 to 0.6 V thermoelectric harvester rail (VIN) into a regulated 0.7 V (VOUT) for an always-on retention domain, with no LDO. Five cross-coupled doublers pump charge from VIN to VOUT. Their ten flying capacitors are driven by the ten phases of a five-stage differential ring VCO built from bootstrapped inverters. An OTA supplied from VOUT compares half of VOUT with a 0.35 V reference and sets the frequency and drive strength of the ring through one control voltage (VCTRL). Above that range it opens an over-voltage shunt. The OTA is a single stage, compensated at VCTRL by 4 pF (cap_mim_m3_1) in series with 167 kOhm (res_xhigh_po), whose zero at about 245 kHz sits under the loop crossover. An nfet_01v8_lvt power gate, whose gate follows the enable pin, cuts the ring, the OTA and the divider. Raise EN at least 10 us after VIN has settled. With EN raised 10 us after VIN, all 40 mismatch samples at tt, 0.5 V, 30 uA started and regulated (0.683 to 0.700 V); with EN raised 5 us after VIN, 2 of the same 40 samples did not start (hand-run start-up deck, `signoff sim` with 40 fixed-seed samples, outside CI). With EN tied to a slowly rising VIN, or raised shortly after VIN settles, the ring can start in a mode in which the doublers do not pump, and the output stays near ground.
 
 ```
  VIN ──┬──────────────────────────────┬──────────────┐
