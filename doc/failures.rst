@@ -11,7 +11,7 @@ The first ring stage pulled its boosted outputs up through a cross-coupled pfet 
 One half of the ring ran and the other sat at mid-rail (open)
 -------------------------------------------------------------
 
-With the top plates of the bootstrap capacitors refilled through pfets gated by the complementary input, the boost leaked back into the header while that input was still unboosted. One half of the ring then ran with a boosted swing and held the other half low through the cross-coupling, so the drive phases of one half never switched and the pump delivered 0.3 uA into 0.7 V. A cross-coupled nfet refill, gated by the other half's top plate, now carries the refill; it starts only once a boost exists, so a small pfet refill is kept beside it to charge the top plates before the first edge. The latch pfets tried in between made the start-up worse and were removed. The mode is still reached when EN is tied to VIN while VIN ramps over 10 to 100 us, and when EN rises 1 us after VIN has settled, which failed in 3 of 16 fixed-seed mismatch samples (hand-run start-up decks, tt, 0.5 V, 30 uA, run before the compensation got its series resistor and not repeated since). It is also reached when EN rises 5 us after VIN has settled. A hand-run start-up deck (tt, 0.5 V, 27 C, VIN through 20 ohm with a 1 us ramp, EN a 50 ns edge through 1 kOhm, VREF through 1 kOhm, 50 pF and 30 uA, pump_core schematic with 5 fF on every node), run by ``signoff sim`` over 40 fixed-seed mismatch samples on the circuit with the compensation resistor, gave: with EN 5 us after VIN had settled, 2 of 40 samples stayed at 0.042 V, with clk_a swinging 0 to 0.69 V and clk_b only 0 to 0.34 V; with EN 10 us after, all 40 started and regulated at 0.683 to 0.700 V, within 4.9 to 6.3 us of EN. While EN is low the gated grounds float up by leakage (VSSG_RING at 0.23 V 1 us after VIN has settled, 0.30 V after 5 us, 0.33 V after 10 us, in the same runs), so the state the ring starts from keeps changing after VIN has settled. The documents had given 5 us from an earlier 16-sample run, made before the compensation resistor, in which all 16 samples started; they now give 10 us.
+With the top plates of the bootstrap capacitors refilled through pfets gated by the complementary input, the boost leaked back into the header while that input was still unboosted. One half of the ring then ran with a boosted swing and held the other half low through the cross-coupling, so the drive phases of one half never switched and the pump delivered 0.3 uA into 0.7 V. A cross-coupled nfet refill, gated by the other half's top plate, now carries the refill; it starts only once a boost exists, so a small pfet refill is kept beside it to charge the top plates before the first edge. The latch pfets tried in between made the start-up worse and were removed. The mode is still reached when EN is tied to VIN while VIN ramps over 10 to 100 us, and when EN rises 1 us after VIN has settled, which failed in 3 of 16 fixed-seed mismatch samples (hand-run start-up decks, tt, 0.5 V, 30 uA, run before the compensation got its series resistor and not repeated since). It is also reached when EN rises 5 us after VIN has settled. A hand-run start-up deck (tt, 0.5 V, 27 C, VIN through 20 ohm with a 1 us ramp, EN a 50 ns edge through 1 kOhm, VREF through 1 kOhm, 50 pF and 30 uA, pump_core schematic with 5 fF on every node), run by ``signoff sim`` over 40 fixed-seed mismatch samples on the circuit with the compensation resistor, gave: with EN 5 us after VIN had settled, 2 of 40 samples stayed at 0.042 V, with clk_a swinging 0 to 0.69 V and clk_b only 0 to 0.34 V; with EN 10 us after, all 40 started and regulated at 0.683 to 0.700 V, within 4.9 to 6.3 us of EN. While EN is low and the power gate is off, the ring's gated ground floats up (VSSG_RING at 0.23 V 1 us after VIN has settled, 0.30 V after 5 us, 0.33 V after 10 us, in the same runs), so the state the ring starts from keeps changing after VIN has settled. The documents had given 5 us from an earlier 16-sample run, made before the compensation resistor, in which all 16 samples started; they now give 10 us.
 
 Drive top plates were not refilled
 ----------------------------------
