@@ -79,7 +79,7 @@ First review
      - The load-step run is long.
      - Minor
      - The load-step bench holds each load level for 22 us.
-     - ``make test`` prints the time of each signoff run. ``.ci/run`` on a clean clone took 22 minutes (1317 s) on 8 cores, with the whole-circuit run (1310 s) and the pump_core run (321 s) side by side.
+     - ``make test`` prints the time of each signoff run. ``.ci/run`` on a clean clone of commit 3e49e8a took 34 minutes (2043 s) on 8 cores, with the whole-circuit run (2035 s) and the pump_core run (332 s) side by side, which is over the 30 minutes that CI aims at (listed). Single regulation and load-step runs took 4 to 8 minutes each with eight runs at once.
 
 Second review
 -------------
