@@ -2,6 +2,9 @@
 .subckt ring_stage vin vctrl vssg_ring vssg_drive in_p in_n out_p out_n drv_p drv_n gnd
 
 * frequency sub-inverter, p half
+* The bottom plate is also pulled down by the other half's output. Without it, a half that has lost
+* its boost swings below VIN, cannot pull its own bottom plates down, and stays unboosted while the
+* other half runs, so the doublers do not pump.
 xhfp hfp vctrl vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ frequency header, starved by VCTRL
 xpfp afp in_p hfp vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ front pull-up, sees only VSG = VIN
 xafp afp in_n hfp gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boosted-gate assist for the start of the rise
@@ -12,6 +15,7 @@ xqfp tfp out_p hfp tfp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xufp out_p in_p tfp tfp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-up from the boosted top
 xdfp out_p in_p vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boosted gate pull-down
 xkfp out_p out_n vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupling, half the pull-down
+xlfp afp out_n vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom-plate cross-coupling, equal to the output pull-down
 
 * frequency sub-inverter, n half
 xhfn hfn vctrl vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches p half
@@ -24,6 +28,7 @@ xqfn tfn out_n hfn tfn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xufn out_n in_n tfn tfn sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches p half
 xdfn out_n in_n vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches p half
 xkfn out_n out_p vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches p half
+xlfn afn out_p vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches p half
 
 * drive sub-inverter, p half
 xhdp hdp vctrl vin vin sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ drive header, four times the frequency header

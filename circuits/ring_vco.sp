@@ -9,6 +9,8 @@ xs2 vin vctrl vssg_ring vssg_drive r1p r1n clk_a clk_b ph2 ph7 gnd ring_stage
 xs3 vin vctrl vssg_ring vssg_drive clk_a clk_b r3p r3n ph3 ph8 gnd ring_stage
 xs4 vin vctrl vssg_ring vssg_drive r3p r3n r4p r4n ph4 ph9 gnd ring_stage
 
-* start skew: a weak leg on one node so the ring leaves the common mode the same way every time
-xsk r0n vin vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, a few percent of the stage pull-down
+* start skew
+* One node of stage 0 pulls down a tenth harder, so the ring leaves the common mode the same way
+* every time. The leg conducts only while its stage pulls the node down, so it drains no boosted charge.
+xsk r0p r4p vssg_ring gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a tenth of the stage pull-down, in parallel with it
 .ends ring_vco

@@ -174,13 +174,23 @@ Later finding
    * - F2
      - EN raised 5 us after VIN: 2 of 40 mismatch samples (tt, 0.5 V) did not start.
      - Risks startup
-     - Documents give 10 us.
-     - Hand-run start-up deck, 40 samples: all start at 10 us.
+     - Bottom-plate cross-coupling in each ring stage (F4).
+     - ``startup`` bench with EN 1 us after VIN has settled (``--at ten=2u``), tt, 0.5 V, 30 uA, 40 samples: all 40 start, where 14 stayed near ground on the previous circuit (static skew leg, no bottom-plate cross-coupling).
+   * - F3
+     - A static start-skew leg holds a ring node at mid-rail once the ring has stopped. tt, 0.55 and 0.6 V, no load latched after the start-up overshoot, and with 20 fF on every node the ring stopped at tt, 0.5 V.
+     - Blocks regulation_low, stability
+     - Skew leg switched by its stage's input.
+     - ``signoff sim`` at tt, no load: 0.699, 0.700 and 0.702 V at 0.5, 0.55 and 0.6 V. Load step at 0.6 V: back in the window within 6.2 us.
+   * - F4
+     - On the extracted core one half of the ring runs unboosted and the doublers do not pump. Whole circuit at 2.4 mV, tt, 0.5 V, 30 uA.
+     - Blocks every row on the extracted core
+     - Bottom-plate cross-coupling in each ring stage, differential pairs kept apart in the layout channels, top channel at 1 um spacing.
+     - ``doubler`` bench in ``signoff/pump_core.toml`` at tt, 0.5 V: 25.6 uA into 0.6 V, 22.4 uA into 0.7 V. Whole circuit on the extraction, hand run: 0.537 V. Still open (listed).
 
 Crossed corners
 ---------------
 
-Each block bench was run once at six crossings of the specification's ranges (``make -j6 crossed``, configuration ``signoff/crossed/wacor_crossed.toml``, on the pump_core schematic). The locked corners stay tt, slow_cold and fast_hot.
+Each block bench was run once at six crossings of the specification's ranges (``make -j2 crossed``, configuration ``signoff/crossed/wacor_crossed.toml``, on the pump_core schematic with the switched skew leg and the bottom-plate cross-coupling). The locked corners stay tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -195,18 +205,18 @@ Each block bench was run once at six crossings of the specification's ranges (``
      - fast_cold (ff, 0.6 V, 0 C)
    * - ring
      - no start
-     - 50.8 MHz at full speed
-     - ph6 never rises at full speed
-     - 9.6 MHz
+     - 46.2 MHz at full speed
+     - 11.4 MHz, drive swing 1.07 times VIN
+     - 9.0 MHz
      - under two periods at full speed
-     - 42.7 MHz
+     - 35.5 MHz
    * - doubler, into 0.7 V at full speed
      - no output
-     - 143.8 uA
+     - 162.7 uA
      - no output
-     - 50.3 uA
+     - 46.5 uA
      - no output
-     - 173.9 uA
+     - 184.8 uA
    * - ota
      - run voided, slew measures find no crossing
      - voided

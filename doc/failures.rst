@@ -13,6 +13,8 @@ One half of the ring ran and the other sat at mid-rail (open)
 
 With the top plates of the bootstrap capacitors refilled through pfets gated by the complementary input, the boost leaked back into the header while that input was still unboosted. One half of the ring then ran with a boosted swing and held the other half low through the cross-coupling, so the drive phases of one half never switched and the pump delivered 0.3 uA into 0.7 V. A cross-coupled nfet refill, gated by the other half's top plate, now carries the refill; it starts only once a boost exists, so a small pfet refill is kept beside it to charge the top plates before the first edge. The latch pfets tried in between made the start-up worse and were removed. The mode is still reached when EN is tied to VIN while VIN ramps over 10 to 100 us, and when EN rises 1 us after VIN has settled, which failed in 3 of 16 fixed-seed mismatch samples (hand-run start-up decks, tt, 0.5 V, 30 uA, run before the compensation got its series resistor and not repeated since). It is also reached when EN rises 5 us after VIN has settled. A hand-run start-up deck (tt, 0.5 V, 27 C, VIN through 20 ohm with a 1 us ramp, EN a 50 ns edge through 1 kOhm, VREF through 1 kOhm, 50 pF and 30 uA, pump_core schematic with 5 fF on every node), run by ``signoff sim`` over 40 fixed-seed mismatch samples on the circuit with the compensation resistor, gave: with EN 5 us after VIN had settled, 2 of 40 samples stayed at 0.042 V, with clk_a swinging 0 to 0.69 V and clk_b only 0 to 0.34 V; with EN 10 us after, all 40 started and regulated at 0.683 to 0.700 V, within 4.9 to 6.3 us of EN. While EN is low and the power gate is off, the ring's gated ground floats up (VSSG_RING at 0.23 V 1 us after VIN has settled, 0.30 V after 5 us, 0.33 V after 10 us, in the same runs), so the state the ring starts from keeps changing after VIN has settled. The documents had given 5 us from an earlier 16-sample run, made before the compensation resistor, in which all 16 samples started; they now give 10 us.
 
+Each ring stage now has a bottom-plate cross-coupling (see "Extracted pump core did not pump at tt"). With the start-up bench and EN raised 1 us after VIN has settled (``signoff sim signoff/wacor.toml startup --corner tt --at vdd=0.5 --at iload=30u --at ten=2u --at tstop=22u --samples 40``), 14 of the 40 samples stayed near ground on the previous circuit (static skew leg, no bottom-plate cross-coupling), and all 40 start and regulate on the present one (0.682 to 0.695 V, 4.2 to 4.7 us after EN). The slow VIN ramps of 10 to 100 us and the other corners were not run again, so the entry stays open.
+
 Drive top plates were not refilled
 ----------------------------------
 
@@ -49,8 +51,8 @@ Below about 0.45 V in, the ring runs only in its unboosted mode, where every pul
 
 The start-up, mismatch, restart and 0.4 V regulation rows stay open on this.
 
-Ring latched after a start-up overshoot (open)
-----------------------------------------------
+Ring latched after a start-up overshoot
+---------------------------------------
 
 At tt, 0.5 V and no load, VOUT overshoots to 0.78 V during start-up, the source boost lifts VCTRL to 0.64 V and the ring stops. When VCTRL falls back to ground about 10 us later, the ring stays in a static state: the weak start-skew leg on one node of stage 0 holds that node at mid-rail against a top plate that its pfet refill, gated by that same mid-rail output, no longer refills. VOUT then decays to 0.32 V (regulation bench, tt, 0.5 V, no load). Three replacements for the skew leg were tried on the regulation bench at tt:
 
@@ -59,6 +61,8 @@ At tt, 0.5 V and no load, VOUT overshoots to 0.78 V during start-up, the source 
 3. The skew leg made four times weaker (L = 4 um). Same result as 1.
 
 A latch completed with weak cross-coupled pfets regulated at 30 uA but latched in the same way at no load. The skew leg was kept as it was. Since the compensation got its zero (below), the ring keeps running at tt, 0.5 V and no load (0.698 V, 15.5 uA), but it still stops after the overshoot at tt, 0.55 and 0.6 V with no load, where VOUT decays to 0.44 to 0.45 V (regulation bench, tt).
+
+The static leg was then replaced by a switched one, a 0.42/0.15 um nfet beside the stage 0 pull-down of r0p with the same gate, so that node falls a tenth harder. The leg conducts only while its stage pulls the node down, so it draws nothing from a high node and cannot hold one at mid-rail. With it and the bottom-plate cross-coupling (below), the regulation bench at tt with no load gives 0.699 V at 0.5 V, 0.700 V at 0.55 V and 0.702 V at 0.6 V, and the load-step bench at tt, 0.6 V recovers within 6.2 us (``signoff sim``, tt). With no skew at all, the two halves of the ring stayed equal for 1.5 us and parted only on simulator noise. With the switched leg they differ by 0.2 to 0.4 mV from the start and part within 1.5 us (hand-run pump decks, tt, 0.5 V, 5 to 40 fF on every node).
 
 Sleep current through the clamped OTA detectors (open)
 ------------------------------------------------------
@@ -70,10 +74,16 @@ Sink boost tripped near balance
 
 The sink-boost detector compared a copy of the mirror current with one bias unit, but the tail carries less than its four units, so the detector tripped with VFB only 20 mV low and put 43 uA on VCTRL (``ota`` bench, tt). Near balance the loop then switched between the linear OTA and the boost, and at fast_hot it oscillated (VOUT 0.34 to 0.69 V at 0.5 V, 30 uA). The detector sink was halved. The loop at fast_hot then settles (0.614 V, ripple 3.8 mV at 0.5 V, 30 uA), but the sink boost now gives only 2.3 uA at tt and none at fast_hot with VFB 50 mV low, and the tt loop at 0.6 V still oscillated until the compensation got its zero (below). Both detectors must be referred to the actual tail current, which is open.
 
-Extracted pump core did not start at tt (open)
-----------------------------------------------
+Extracted pump core did not pump at tt (open)
+---------------------------------------------
 
-The drawn pump_core passes DRC and LVS, but the whole circuit built on Magic's extraction of it, with the coupling capacitors moved to ground, stayed at 0.05 mV of output at tt, 0.5 V, 30 uA, where the schematic regulates at 0.690 V (hand-run regulation deck, tt). The run also took 6.5 minutes against 2.2 for the schematic. The cause is not traced yet, so the whole-circuit rows run on the pump_core schematic and the extracted core is simulated alone in its own configuration.
+The whole circuit built on Magic's extraction of pump_core stayed at 2.4 mV of output at tt, 0.5 V, 30 uA, where the schematic regulates at 0.690 V, and the extracted core alone gave -0.03 uA into 0.6 V at full speed, where the schematic gives 55.9 uA (``signoff sim`` of the regulation bench with pump_core's layout key set, and of the ``doubler`` bench in ``signoff/pump_core.toml``, tt, 0.5 V). With every extracted capacitor removed, the extracted devices pumped as the schematic does, and with only the capacitors to ground kept they pumped too (hand-run pump decks on the extraction, tt, 0.5 V). The devices and their connections were therefore right, and the wiring was the cause. Each ring node carried 163 to 351 fF, mostly coupling to its twin, which ran beside it in the channels and swings in anti-phase, and the schematic itself stopped pumping with 20 fF on every node (ngspice option cshunt). Three faults were found:
+
+1. The static start-skew leg drained the boosted high of r0n, and with heavier nodes the ring crawled and stopped. It was replaced by the switched leg (above). The schematic then pumped with 40 fF on every node.
+2. On the extraction the ring then ran with one half boosted and the other swinging to only 0.36 V, below VIN. That half's bootstrap bottom plates were never pulled down, because their pull-downs are gated by its own weak highs, so its top plates were never recharged and its drive phases stayed near mid-rail. This is the mode in which one half of the ring runs and the doublers do not pump. Each frequency bottom plate is now also pulled down by the other half's output, through a 4 um nfet equal to the output pull-down, which the running half drives at full swing.
+3. The channels ran the two nets of each differential pair side by side. The layout script now puts the second net of each pair at the far end of its channel, spaces the top channel's tracks 1 um apart, places stage 2 beside the clk_a and clk_b pins and ends each port track at its last connection. The ring nodes now carry 149 to 201 fF, and pump_core grew from 151,120 to 171,640 um².
+
+The extracted core then gives 25.6 uA into 0.6 V and 22.4 uA into 0.7 V at tt, 0.5 V (``signoff sim signoff/pump_core.toml doubler --corner tt --at vdd=0.5``), against 59.0 and 49.1 uA from the schematic, because its wiring slows the ring from 13.3 to 6.1 MHz (hand-run pump decks, tt, 0.5 V, VOUT at 0.6 V). The whole circuit on the extraction reaches 0.537 V at tt, 0.5 V, 30 uA, short of the window, where it had stayed at 2.4 mV. That run takes about 28 minutes against 3.5 for the schematic, so the whole-circuit rows still run on the schematic (listed in ``signoff/pending``).
 
 Whole-circuit runs slowed without wire loads
 --------------------------------------------

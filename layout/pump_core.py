@@ -24,6 +24,9 @@ FINGER_MAX = 4.0
 SD = 0.45
 TRACK = 0.3
 TRACK_PITCH = 0.46
+# The top channel's tracks run hundreds of micrometres, so they are spaced 1 um apart to cut the
+# coupling that loads the ring nodes.
+TOP_PITCH = 1.3
 WIDE = {"gnd": 0.5, "vin": 0.5, "vout": 0.5, "vssg_drive": 0.5, "vssg_ring": 0.5}
 TOP_WIDE = 2.0
 DEVICE_GAP = 1.2
@@ -35,7 +38,8 @@ TAP_SPAN = 6.0
 CHUNK = 8
 ROW_MAX = 60.0
 LABEL_CELLS = False
-RING_FOLD = [0, 4, 1, 3, 2]
+# ring stages along the row, stage 2 first, beside the clk_a and clk_b pins
+RING_FOLD = [2, 1, 3, 0, 4]
 PLATE_GAP = 1.4
 UNIT_GAP = 1.2
 
@@ -239,6 +243,14 @@ def mos_shape(params):
     return snap(w / fingers), l, fingers
 
 
+def twin_last(nets):
+    """A sort key that moves the second net of each differential pair (x_n after x_p, x_b after x_a) to
+    the end, so the two nets of a pair never run side by side."""
+    def second(net):
+        return (net[-1] == "n" and net[:-1] + "p" in nets) or (net.endswith("_b") and net[:-1] + "a" in nets)
+    return lambda net: (second(net), net)
+
+
 def mos_length(params):
     w, l, fingers = mos_shape(params)
     return 0.9 + SD * (fingers + 1) + l * fingers + DEVICE_GAP
@@ -304,7 +316,8 @@ def draw_cell(name, ports, elements, children):
             x = right + DEVICE_GAP
         if well is not None and well[0] == "p":
             rect(cell, "nwell", well_start - 0.3, y_base - 0.9, x - DEVICE_GAP + 0.3, y_base + max(tops) + 0.3)
-        row_nets = sorted({net for net, _, _ in stubs})
+        row_nets = {net for net, _, _ in stubs}
+        row_nets = sorted(row_nets, key=twin_last(row_nets))
         y = y_base + max(tops) + 0.8
         track_y = {}
         for net in row_nets:
@@ -320,7 +333,8 @@ def draw_cell(name, ports, elements, children):
     for instance, nodes, model, params in caps:
         size = (number(params["w"]), number(params["l"]))
         blocks.setdefault((nodes[0], nodes[1], size), []).append(instance)
-    cap_nets = sorted({net for key in blocks for net in key[:2]})
+    cap_nets = {net for key in blocks for net in key[:2]}
+    cap_nets = sorted(cap_nets, key=twin_last(cap_nets))
     y = y_base - 1.5 + 0.8 if rows else 0.0
     cap_track = {}
     for net in cap_nets:
@@ -381,7 +395,7 @@ def draw_cell(name, ports, elements, children):
     # spines at the left join a net's tracks and carry ports down to the bottom edge
     bottom = -1.5
     port_x = {}
-    spine_nets = [net for net in sorted(places, key=lambda net: (net not in ports, net))
+    spine_nets = [net for net in sorted(places, key=lambda net: (net not in ports, *twin_last(places)(net)))
                   if net in ports or len(places[net]) > 1]
     for net in ports:
         if net not in places:
@@ -472,14 +486,15 @@ def port_names(circuits, cell_name, nets):
 
 
 def route_top(top, fingers, width, ports):
-    """One met2 track a net between the rows, phases and ports across the whole width."""
-    nets = sorted({net for net, _, _ in fingers} | set(ports), key=lambda net: (net not in ports, net))
+    """One met2 track a net between the rows. Phases run the whole width, ports start at the left edge."""
+    nets = {net for net, _, _ in fingers} | set(ports)
+    nets = sorted(nets, key=lambda net: (net not in ports, *twin_last(nets)(net)))
     heights = {net: (TOP_WIDE if net in WIDE else TRACK) for net in nets}
-    depth = sum(heights[net] + TRACK_PITCH - TRACK for net in nets) + 2.0
+    depth = sum(heights[net] + TOP_PITCH - TRACK for net in nets) + 2.0
     y, track_y = 1.0, {}
     for net in nets:
         track_y[net] = (y, y + heights[net])
-        y += heights[net] + TRACK_PITCH - TRACK
+        y += heights[net] + TOP_PITCH - TRACK
     # the upper row sits above the channel: shift its fingers' edge, the lower row's edge is at -depth
     extent = {net: [] for net in nets}
     for net, fx, side in fingers:
@@ -492,7 +507,7 @@ def route_top(top, fingers, width, ports):
         extent[net].append(fx)
     for net in nets:
         low, high = track_y[net]
-        full = re.fullmatch(r"ph\d", net) or net in ports
+        full = re.fullmatch(r"ph\d", net)
         left = -4.0 if net in ports else (0.0 if full else min(extent[net]) - 0.2)
         right = width if full else max(extent[net]) + 0.2
         rect(top, "met2", left, low, right, high)
