@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all check layout layout-png test signoff regulation ring doubler ota compensation power_gate divider pump mismatch crossed clean
+.PHONY: all check layout layout-png test signoff regulation ring doubler ota compensation power_gate divider pump extracted mismatch crossed clean
 
 all: check layout
 
@@ -55,6 +55,10 @@ ring doubler ota compensation power_gate divider:
 # Run the pump core alone at one corner, extracted
 pump: layout
 	signoff sim signoff/pump_core.toml doubler --corner $(CORNER)
+
+# Run the regulation bench at the typical corner on the extracted pump core (about 30 minutes)
+extracted: layout
+	signoff sim signoff/extracted/wacor_extracted.toml regulation --corner tt --at vdd=0.5 --at iload=30u
 
 # Run the long mismatch sweep of start-up at slow_cold (300 samples, hours on 8 cores)
 mismatch: layout

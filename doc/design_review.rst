@@ -19,7 +19,7 @@ First review
      - At slow_cold, 0.4 V and cap low, an 8 MHz ring moves about 25 uA into 0.7 V, short of the 30.9 uA needed, so VOUT stalls near 0.6 V.
      - Blocks regulation_low, startup, startup_mismatch
      - Full-speed ring of at least 12 MHz, pump of at least 45 uA at 0.6 V and 37 uA at 0.7 V.
-     - ``doubler`` bench (pump core at full speed, VOUT held at 0.6 and 0.7 V), in ``signoff/pump_core.toml`` on the extracted core as the row pump_current. pump_core run: -0.096 uA into 0.7 V at slow_cold, 0.4 V, where the ring does not start (listed). In the first cut's schematic run at tt, 0.5 V the pump gave 54.7 uA at 0.6 V and 43.1 uA at 0.7 V.
+     - ``doubler`` bench (pump core at full speed, VOUT held at 0.6 and 0.7 V), in ``signoff/pump_core.toml`` on the extracted core as the row pump_current. pump_core run: -0.084 uA into 0.7 V at slow_cold, 0.4 V, where the ring does not start (listed). At tt, 0.5 V the same bench gives 59.0 uA at 0.6 V and 49.1 uA at 0.7 V on the schematic, and 25.6 and 22.4 uA on the extracted core (``signoff sim``).
    * - R2
      - Switch gates taken from the loaded top plates see only VOUT minus VIN while charge flows.
      - Blocks regulation_low, startup
@@ -29,27 +29,27 @@ First review
      - A power gate with its gate at VIN drops tens of millivolts at slow_cold, and the drop enters VOUT one for one.
      - Blocks regulation_low, startup, model_agreement
      - Boosted legs for the drive and the sense ground, an EN-level leg for the ring and booster, and a sense ground that carries no ring or shunt current.
-     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. CI run: at 0.4 V the boosted gate stays below 0.12 V at every corner, because the ring does not start (listed). At 0.6 V, tt it reaches 0.98 V after 1 us and 1.05 V after 2 us with the sense ground below 0.03 mV, and at fast_hot 0.89 and 1.01 V. At slow_cold, 0.6 V it is only 0.17 V after 2 us, and the sense ground rises to 18 mV.
+     - ``startup`` bench prints the boosted gate 1 and 2 us after EN and the largest sense-ground voltage. CI run: at 0.4 V, 30 uA the boosted gate stays slightly below ground (-0.03 to -0.06 V) at tt and slow_cold, where the ring does not start with the load (listed), and reaches 0.15 V after 1 us and 0.30 V after 2 us at fast_hot. At 0.6 V, tt it reaches 0.99 V after 1 us and 1.06 V after 2 us with the sense ground below 0.03 mV, and at fast_hot 0.92 and 0.97 V. At slow_cold, 0.6 V it is still at -0.10 V after 1 us and at 0.53 V after 2 us, and the sense ground rises to 0.64 mV.
    * - R4
      - The booster keeps the power-gate gate up after EN falls, so the ring runs on in sleep.
      - Risks sleep_current
      - Booster fed through EN-controlled devices, an EN-driven pull-down on the boosted gate.
-     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. CI run, 0.6 V, 70 C: 0.37 uA (tt), 0.073 uA (slow_cold), 1.55 uA (fast_hot, listed); gate_off_us is 0.065, 0.025 and 0 us. The ``ota`` bench alone leaked 0.48 uA (tt) and 1.86 uA (fast_hot) in sleep in the first cut's run, which is most of the fast_hot figure.
+     - ``sleep`` bench at every corner prints gate_off_us beside the sleep current. CI run, 0.6 V, 70 C: 0.52 uA (tt), 0.13 uA (slow_cold), 1.71 uA (fast_hot, listed); gate_off_us is 0.23, 0.20 and 0 us. The ``ota`` bench alone leaked 0.48 uA (tt) and 1.86 uA (fast_hot) in sleep in the first cut's run, which is most of the fast_hot figure.
    * - R5
      - At fast_hot, 0.6 V and no load the header cannot starve the ring by the needed ratio of about 100.
      - Blocks regulation_high at fast_hot
      - The shunt is a designed loop element (at least 45 uA at fast_hot with VCTRL at 0.6 V).
-     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 0.993 V at slow_cold, 0.6 V, no load in the CI run, where the pump runs in bursts (listed), and 0.703 V at tt, 0.6 V, 30 uA. At fast_hot, 0.6 V and no load the output stays at 0.663 V at most. The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt, first cut's run).
+     - regulation_high in the CI run; ``ota`` bench prints the shunt current. regulation_high reaches 0.986 V at slow_cold, 0.6 V, no load in the CI run, where the pump runs in bursts (listed), and 0.698 V at tt, 0.6 V, 30 uA. At fast_hot, 0.6 V and no load the output stays at 0.662 V at most. The shunt sinks 27.8 uA at tt with VCTRL at 0.6 V (``ota`` bench, tt, first cut's run).
    * - R6
      - A quiescent OTA current of 0.3 uA needs microseconds to move VCTRL, which carries several picofarads.
      - Blocks startup at tt and fast_hot, risks stability
      - Source and sink boost of about 10 uA once the error passes about 40 mV, and a fast shunt path on the source-boost detector.
-     - startup (vout_peak) and stability in the CI run. Not met (listed): the loop oscillates at slow_cold, 0.6 V, and stability never settles inside the window. With VFB 50 mV low the sink boost gives 2.3 uA at tt, 15.4 uA at slow_cold and none at fast_hot, and with VFB 50 mV high the source boost does not trip at any corner (0.17 to 0.46 uA), so the 10 uA of the plan is met only for sinking at slow_cold (``ota`` bench, first cut's run). The bench's slew measures found no crossing at any corner, so slew is not shown.
+     - startup (vout_peak) and stability in the CI run. Not met (listed): the pump runs in bursts at slow_cold, 0.6 V, and the load step settles inside the window only at tt, 0.6 V (6.2 us). With VFB 50 mV low the sink boost gives 2.3 uA at tt, 15.4 uA at slow_cold and none at fast_hot, and with VFB 50 mV high the source boost does not trip at any corner (0.17 to 0.46 uA), so the 10 uA of the plan is met only for sinking at slow_cold (``ota`` bench, first cut's run). The bench's slew measures found no crossing at any corner, so slew is not shown.
    * - R7
      - Nothing holds VCTRL low while VOUT is near zero, so the VIN ramp couples VCTRL up and the ring crawls.
      - Risks startup, startup_mismatch
      - A VCTRL pull-down driven by an inverter on VOUT that is supplied from VIN.
-     - ``startup`` bench prints VCTRL when EN crosses half of VIN. CI run: VCTRL is 0.045 to 51 mV when EN crosses half of VIN, with the largest values at slow_cold (36 mV at 0.4 V, 51 mV at 0.35 V).
+     - ``startup`` bench prints VCTRL when EN crosses half of VIN. CI run: VCTRL is 0.045 to 51 mV when EN crosses half of VIN, with the largest values at slow_cold (36 mV at 0.4 V, 51 mV at 0.35 V) and 34 to 40 mV in the 30 mismatch samples.
    * - R8
      - An input offset of 2.5 mV sigma and small divider halves overrun the 35 mV window.
      - Risks startup_mismatch and the regulation rows
@@ -74,12 +74,12 @@ First review
      - The 55 % stretch efficiency is above the ideal 52 % of a three-charge path.
      - Minor, gates nothing
      - None. The stretch row stays printed.
-     - efficiency_typical in the CI run. efficiency_typical is 28.8 % at tt, 0.45 V, with the output at 0.553 V.
+     - efficiency_typical in the CI run. efficiency_typical is 30.1 % at tt, 0.45 V, with the output at 0.575 V.
    * - R13
      - The load-step run is long.
      - Minor
      - The load-step bench holds each load level for 22 us.
-     - ``make test`` prints the time of each signoff run. ``.ci/run`` on a clean clone of commit 3e49e8a took 34 minutes (2043 s) on 8 cores, with the whole-circuit run (2035 s) and the pump_core run (332 s) side by side, which is over the 30 minutes that CI aims at (listed). Single regulation and load-step runs took 4 to 8 minutes each with eight runs at once.
+     - ``make test`` prints the time of each signoff run. ``.ci/run`` on a clean clone of commit 94bc1f6 took 26 minutes (1567 s) on 8 cores, with the whole-circuit run (1561 s) and the pump_core run (312 s) side by side. Earlier clean-clone runs of the previous circuits took 22 to 34 minutes, so the 30 minutes that CI aims at has little margin.
 
 Second review
 -------------
@@ -97,12 +97,12 @@ Second review
      - After a sleep, VCTRL can be left near VOUT, the headers are off, the ring cannot start and so the boosted legs that would pull VCTRL down never come up.
      - Blocks restart
      - VCTRL is held at true ground by an nfet driven from an inverter of EN while EN is low, and the OTA source boost is held off. The start-up pull-down returns to true ground.
-     - Project rows restart_after_sleep and restart_regulates (``restart`` bench, sleeps of 0.5 and 10 us at 0.4 V). The restart rows fail at 0.4 V on every corner (listed), as start-up does. VCTRL is below 1.6 mV at each re-enable, so the hold works.
+     - Project rows restart_after_sleep and restart_regulates (``restart`` bench, sleeps of 0.5 and 10 us at 0.4 V). The restart rows fail at 0.4 V on every corner (listed), as start-up does. VCTRL is below 1.6 mV at each re-enable except at fast_hot after the 0.5 us sleep, where it is 35 mV.
    * - S2
      - At fast_hot, 0.6 V and no load the pump can raise VOUT far above 0.7 V before VCTRL slews up to open the shunt.
      - Risks the retention domain
      - A second shunt nfet is driven by the source-boost detector, so it opens when VFB is about 40 mV above VREF without waiting for VCTRL.
-     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.054 V at tt and 0.908 V at fast_hot in the CI run (listed): the fast path does not yet hold the overshoot.
+     - Project row startup_overshoot (vout_peak at most 0.77 V, 0.6 V, no load, every corner). vout_peak is 1.106 V at tt, 1.083 V at slow_cold and 0.916 V at fast_hot in the CI run (listed). The fast path does not hold the overshoot.
    * - S3
      - Full load at VCTRL of at least 0.2 V contradicts the header range at slow_cold.
      - Risks regulation_low at slow_cold
@@ -185,7 +185,7 @@ Later finding
      - On the extracted core one half of the ring runs unboosted and the doublers do not pump. Whole circuit at 2.4 mV, tt, 0.5 V, 30 uA.
      - Blocks every row on the extracted core
      - Bottom-plate cross-coupling in each ring stage, differential pairs kept apart in the layout channels, top channel at 1 um spacing.
-     - ``doubler`` bench in ``signoff/pump_core.toml`` at tt, 0.5 V: 25.6 uA into 0.6 V, 22.4 uA into 0.7 V. Whole circuit on the extraction, hand run: 0.537 V. Still open (listed).
+     - ``doubler`` bench in ``signoff/pump_core.toml`` at tt, 0.5 V: 25.6 uA into 0.6 V, 22.4 uA into 0.7 V. Whole circuit on the extraction (``make extracted``): 0.537 V. Still open (listed).
 
 Crossed corners
 ---------------

@@ -77,13 +77,15 @@ The sink-boost detector compared a copy of the mirror current with one bias unit
 Extracted pump core did not pump at tt (open)
 ---------------------------------------------
 
-The whole circuit built on Magic's extraction of pump_core stayed at 2.4 mV of output at tt, 0.5 V, 30 uA, where the schematic regulates at 0.690 V, and the extracted core alone gave -0.03 uA into 0.6 V at full speed, where the schematic gives 55.9 uA (``signoff sim`` of the regulation bench with pump_core's layout key set, and of the ``doubler`` bench in ``signoff/pump_core.toml``, tt, 0.5 V). With every extracted capacitor removed, the extracted devices pumped as the schematic does, and with only the capacitors to ground kept they pumped too (hand-run pump decks on the extraction, tt, 0.5 V). The devices and their connections were therefore right, and the wiring was the cause. Each ring node carried 163 to 351 fF, mostly coupling to its twin, which ran beside it in the channels and swings in anti-phase, and the schematic itself stopped pumping with 20 fF on every node (ngspice option cshunt). Three faults were found:
+The whole circuit built on Magic's extraction of pump_core stayed at 2.4 mV of output at tt, 0.5 V, 30 uA, where the schematic regulates at 0.690 V, and the extracted core alone gave -0.03 uA into 0.6 V at full speed, where the schematic gives 55.9 uA (``signoff sim`` of the regulation bench with pump_core's layout key set, and of the ``doubler`` bench in ``signoff/pump_core.toml``, tt, 0.5 V). With every extracted capacitor removed, the extracted devices pumped as the schematic does, and with only the capacitors to ground kept they pumped too (hand-run pump decks on the extraction, tt, 0.5 V). The devices and their connections were therefore right, and the wiring was the cause. Each ring node carried 163 to 351 fF, of which the largest single part (63 to 146 fF) was coupling to its twin, which ran beside it in the channels and swings in anti-phase. The schematic itself stopped pumping with 20 fF on every node (ngspice option cshunt). Three faults were found:
 
 1. The static start-skew leg drained the boosted high of r0n, and with heavier nodes the ring crawled and stopped. It was replaced by the switched leg (above). The schematic then pumped with 40 fF on every node.
 2. On the extraction the ring then ran with one half boosted and the other swinging to only 0.36 V, below VIN. That half's bootstrap bottom plates were never pulled down, because their pull-downs are gated by its own weak highs, so its top plates were never recharged and its drive phases stayed near mid-rail. This is the mode in which one half of the ring runs and the doublers do not pump. Each frequency bottom plate is now also pulled down by the other half's output, through a 4 um nfet equal to the output pull-down, which the running half drives at full swing.
 3. The channels ran the two nets of each differential pair side by side. The layout script now puts the second net of each pair at the far end of its channel, spaces the top channel's tracks 1 um apart, places stage 2 beside the clk_a and clk_b pins and ends each port track at its last connection. The ring nodes now carry 149 to 201 fF, and pump_core grew from 151,120 to 171,640 um².
 
-The extracted core then gives 25.6 uA into 0.6 V and 22.4 uA into 0.7 V at tt, 0.5 V (``signoff sim signoff/pump_core.toml doubler --corner tt --at vdd=0.5``), against 59.0 and 49.1 uA from the schematic, because its wiring slows the ring from 13.3 to 6.1 MHz (hand-run pump decks, tt, 0.5 V, VOUT at 0.6 V). The whole circuit on the extraction reaches 0.537 V at tt, 0.5 V, 30 uA, short of the window, where it had stayed at 2.4 mV. That run takes about 28 minutes against 3.5 for the schematic, so the whole-circuit rows still run on the schematic (listed in ``signoff/pending``).
+The extracted core then gives 25.6 uA into 0.6 V and 22.4 uA into 0.7 V at tt, 0.5 V (``signoff sim signoff/pump_core.toml doubler --corner tt --at vdd=0.5``), against 59.0 and 49.1 uA from the schematic. Its ring runs at 6.1 MHz against 13.3 MHz on the schematic (hand-run pump decks, tt, 0.5 V, VOUT at 0.6 V), which accounts for most of the difference. The whole circuit on the extraction reaches 0.537 V at tt, 0.5 V, 30 uA (``make extracted``), short of the window, where it had stayed at 2.4 mV. That run takes about 28 minutes against 3.5 for the schematic, so the whole-circuit rows still run on the schematic (listed in ``signoff/pending``).
+
+The two ring changes raised the sleep current at 0.6 V and 70 C from 1.55 to 1.71 uA at fast_hot, from 0.37 to 0.52 uA at tt and from 0.073 to 0.13 uA at slow_cold (CI runs before and after). At the end of the sleep bench VOUT is 0.537 V, against 0.517 V before, at fast_hot. Which device carries the extra current was not traced.
 
 Whole-circuit runs slowed without wire loads
 --------------------------------------------
