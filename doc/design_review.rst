@@ -79,7 +79,7 @@ First review
      - The load-step run is long.
      - Minor
      - The load-step bench holds each load level for 22 us.
-     - ``make test`` prints the time of each signoff run. ``.ci/run`` on a clean clone of commit 94bc1f6 took 26 minutes (1567 s) on 8 cores, with the whole-circuit run (1561 s) and the pump_core run (312 s) side by side. Earlier clean-clone runs of the previous circuits took 22 to 34 minutes, so the 30 minutes that CI aims at has little margin.
+     - ``make test`` prints the time of each signoff run. ``.ci/run`` on clean clones of commits 94bc1f6 and 8da1450, with the same circuits, took 26 minutes (1567 s) and 32 minutes (1938 s) on 8 cores, with the whole-circuit run (1561 and 1929 s) and the pump_core run (312 and 360 s) side by side. The second is over the 30 minutes that CI aims at (listed). Earlier clean-clone runs of the previous circuits took 22 to 34 minutes.
 
 Second review
 -------------
